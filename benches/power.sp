@@ -1,0 +1,58 @@
+Enaquil power: flush, then ten conversions that must all be correct
+
+.include benches/pins.inc
+.include benches/timing.inc
+.include benches/channel.inc
+
+vsupply vdd_src 0 {vdd}
+
+* jot: reset level 0.7 V, electrons 1 0 2 0 1 2 2 0 1 0 in periods 4 to 13
+vjot jot_src 0 pwl(0n 0.700000 4480n 0.700000 4481n 0.699660 5050n 0.699660 5055n 0.700000
++ 6480n 0.700000 6481n 0.699320 7050n 0.699320 7055n 0.700000
++ 8480n 0.700000 8481n 0.699660 9050n 0.699660 9055n 0.700000
++ 9480n 0.700000 9481n 0.699320 10050n 0.699320 10055n 0.700000
++ 10480n 0.700000 10481n 0.699320 11050n 0.699320 11055n 0.700000
++ 12480n 0.700000 12481n 0.699660 13050n 0.699660 13055n 0.700000)
+
+* normal mode
+vinj inj_src 0 0
+rinj inj_src inj {rlogic}
+vistep istep_src 0 0
+ristep istep_src istep {rlogic}
+
+.save v(dout) i(vsupply) v(vdd_src)
+
+.control
+tran 1n 16u
+
+* conversions: period p is read at p + 2 us + 360 ns
+compose electrons values 1 0 2 0 1 2 2 0 1 0
+let supply = v(vdd_src)[0]
+let correct = 0
+let index = 0
+while index < 10
+  let tread = (index + 6) * 1u + 360n
+  let level = -1
+  meas tran level find v(dout) at=$&tread
+  let want = electrons[index] > 0
+  if want and (level > 0.9 * supply)
+    let correct = correct + 1
+  end
+  if (not want) and (level >= 0) and (level < 0.1 * supply)
+    let correct = correct + 1
+  end
+  let index = index + 1
+end
+echo "conversions_correct = $&correct"
+
+* average supply power over the ten conversion periods
+meas tran supply_charge integ i(vsupply) from=4u to=14u
+let power_uw = -supply_charge * supply / 10u * 1e6
+if correct = 10
+  echo "power_uw = $&power_uw"
+else
+  echo "power not printed: $&correct of 10 conversions correct"
+end
+.endc
+
+.end

@@ -1,0 +1,23 @@
+* Enaquil readout channel: bias and one channel
+
+.subckt enaquil VDD VSS IBIAS JOT VREF VINJH VINJL VTHP VTHN RST SHR SHS BANK CLR STROBE INJ ISTEP DOUT
+
+* shared bias
+xbias VDD VSS IBIAS vbp vbpc vbn vbnc vbpre bias
+
+* phase decode and switch drivers
+xphases VDD VSS RST SHR SHS BANK CLR STROBE INJ ISTEP
++ rstd rstb shra shsa shrb shsb rda rdb clrd strobed injd injb istepd istepb phases
+
+* signal path
+xctia VDD VSS JOT VREF VINJH VINJL rstd rstb injd injb istepd istepb ctia_out vbp vbpc vbn vbnc ctia
+xbank VDD VSS ctia_out shra shsa shrb shsb rda rdb read_p read_n cds_bank
+xquantizer VDD VSS read_p read_n VREF clrd strobed VTHP VTHN vbpre DOUT quantizer
+
+* estimated wire loads between blocks
+cw_ctia_out ctia_out VSS 15f
+cw_read_p read_p VSS 10f
+cw_read_n read_n VSS 10f
+cw_vbpre vbpre VSS 20f
+
+.ends

@@ -1,0 +1,148 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+requirements and the plan. Each finding below was folded into the plan, and
+each has a test or run in this project. A second review of the plan, by
+reading alone, gave the two cases at the end. Status words: *covered* means
+the named run exists and is part of ``make test``; *pending* means it stands
+in ``signoff/pending`` with its reason.
+
+.. list-table:: Findings of the first review
+   :header-rows: 1
+   :widths: 3 30 7 25 25 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 1
+     - Chr reconnected late and opened under two closed-loop time constants
+       later, leaving 10 to 13 uV per mV of reset offset in the CDS result.
+     - high
+     - SHR closes with RST and opens 300 ns after it, so Chr loads the reset
+       loop and settles. Half-size dummy on the reset switch.
+     - Own row ``cds_residue`` (at most 3 uV) from bench ``residue``.
+       ``model_agreement`` waits for the model.
+     - STATUS1
+   * - 2
+     - A transmission gate in the jot path sat in its dead band at slow_cold,
+       so a 1 e- step after a 2 e- step read 0 and settling missed.
+     - high
+     - No switch in the jot path. NMOS mode T-switches at the summing node,
+       static within a mode; injection references at 0.20 to 0.35 V with NMOS
+       plate switches.
+     - ``convert`` at every corner with every 2-then-1, 2-then-0 and 0-then-2
+       pair and reset levels moving by up to 150 mV; own row ``mode_switch``
+       (at most 1 kohm); ``settle`` and ``noise``.
+     - STATUS2
+   * - 3
+     - The reset loop ran at unity feedback with a light output and had 42 to
+       57 degrees at slow_cold.
+     - high
+     - Chr on the output through reset, non-dominant poles at least three
+       times the reset crossover, reset switch at most 2 kohm.
+     - ``phase_margin`` from bench ``stability``, which measures both loops
+       with the real switches and jot source; ``settle`` prints the overshoot
+       at RST release.
+     - STATUS3
+   * - 4
+     - Benches that pass a broken circuit: a bracket inside 0 to 340 uV, a
+       noise run with no DC path at X, a railed OTA that "settles", an
+       unsigned gain, a dead bias with low power, an old phase margin.
+     - high
+     - Probes at 0 and 340 uV then a bracketed search out to -340 and
+       +680 uV; operating point with the reset closed and the gain measured
+       in the same run; step within 10 % of ten times its input; signed gain;
+       power printed only with correct conversions; no figure when a measure
+       is missing.
+     - Faults ``aux_pair_swapped`` and ``dout_stuck_high`` on the row
+       ``threshold_nominal``; unit tests of the search on a synthetic
+       comparator at -50, 170 and 400 uV, stuck comparators and a missing
+       crossing.
+     - STATUS4
+   * - 5
+     - Preamps on a fixed bench current made the threshold at one pin setting
+       run from -25 % to +37 % over the corners.
+     - medium
+     - Constant-gm cell with an rppd resistor drawn like the preamp loads,
+       with start-up; one fixed pin setting.
+     - Own row ``threshold_nominal`` (170 uV +/- 10 % at every corner);
+       ``startup_time`` and ``startup_level`` at ramps of 1 and 100 us.
+     - STATUS5
+   * - 6
+     - The spread budget used the per-device coefficient as a pair's and left
+       out Miller capacitance, so 80 uV held only by the seed.
+     - medium
+     - Corrected table at Ch = 1.2 pF; preamp 2 at four times the area.
+     - A 200-sample threshold run at slow_cold (sigma at most 65 uV) and a
+       one-pair mismatch run, both make targets.
+     - pending (next issue)
+   * - 7
+     - Finite A0, the capacitor perimeter term and reset-switch leakage across
+       Cf together cost over 3 % of gain at fast_hot.
+     - medium
+     - Cs, Cinj and Cf from one unit; A0 at least 56 dB with the output at
+       VREF; reset switch off conductance at most 0.2 nS.
+     - ``gain`` at every corner; own rows ``open_loop_gain`` (from
+       ``stability``) and ``droop`` (at most 0.1 % over 400 ns at fast_hot,
+       from ``settle``).
+     - STATUS7
+   * - 8
+     - PMOS input pairs at 0.40 V had no headroom at 1.08 V, slow and cold.
+     - high
+     - VREF nominal 0.30 V, fixed from the printed margins; input pairs in
+       source-tied wells.
+     - ``stability`` and ``quantizer`` print the margins at every corner;
+       ``convert_1v0`` at slow_cold.
+     - STATUS8
+   * - 9
+     - The threshold bench outgrew the CI time.
+     - high
+     - Reduced channel with interleaved per-bank searches, stretch row at
+       slow_cold only, long rows first, faults on short rows.
+     - CPU seconds of each bench in the README, from the last full run.
+     - STATUS9
+   * - 10
+     - The noise budget took the OTA excess factor too low and left out two
+       kT/C terms.
+     - high
+     - Ch = 1.2 pF, OTA at 80 uW, every term in the table.
+     - ``noise`` at every corner at 85 C, with each kT/C term printed.
+     - STATUS10
+   * - 11
+     - OTA gate leakage integrated on Cf shifted the threshold by up to
+       237 uV at fast_hot.
+     - medium
+     - Gate-area limit on the OTA input pair; the model takes its offset from
+       a timed zero-electron run.
+     - Own row ``threshold_nominal`` at every corner; ``model_agreement``
+       waits for the model.
+     - STATUS11
+   * - 12
+     - Power-up left the hold capacitors far from VREF, an INJ edge
+       mid-period corrupted two conversions, and a floating idle plate leaked.
+     - high
+     - Four flush periods, INJ changes only in RST, idle plate parked at
+       VREF.
+     - Own row ``powerup``; own row ``convert_injection_pins`` (normal mode at
+       fast_hot with the injection pins at both ends of their range).
+     - STATUS12
+   * - 13
+     - A small clear switch left the previous read on the quantizer inputs,
+       and CLR kicked VREF.
+     - medium
+     - Clear switch resistance times Cq at most 10 ns at slow_cold; CLR 60 ns;
+       VREF through at most 1 kohm.
+     - ``convert`` 2-then-0 pairs at slow_cold; the threshold probes.
+     - STATUS13
+   * - 14
+     - On a 50 MHz grid ISTEP fell on SHR's and SHS's edges, DOUT changed on
+       a clock edge, and a held ISTEP injected once.
+     - medium
+     - Edges on a 20 ns grid, DOUT sampled mid-window, ISTEP low in every
+       RST.
+     - The sequencer's bench with consecutive inject periods.
+     - pending (sequencer)

@@ -1,0 +1,1 @@
+"""Enaquil measurement and pattern code."""

@@ -31,6 +31,15 @@ xbank vdd 0 out low high low low low low outp outn cds_bank
 cqp outp 0 1p
 cqn outn 0 1p
 
+* Bench-only, noiseless DC paths for the open hold capacitors, which otherwise
+* keep the operating point from converging in the cold corners.
+rdc_ra xbank.hold_ra vref 1g noisy=0
+rdc_sa xbank.hold_sa vref 1g noisy=0
+rdc_rb xbank.hold_rb vref 1g noisy=0
+rdc_sb xbank.hold_sb vref 1g noisy=0
+rdc_outp outp vref 1g noisy=0
+rdc_outn outn vref 1g noisy=0
+
 * Bench-only inductor from OUT to X, so the operating point is that of a closed
 * reset while the reset switch is open for the noise.
 lhold out xctia.x 1e9

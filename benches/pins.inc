@@ -1,12 +1,13 @@
 * Enaquil pin settings shared by the benches
 
 * analog pins
-.param vref_pin = 0.30
+.param vref_pin = 0.33
 .param ibias_pin = 5u
-.param vinjh_pin = 0.30
-.param vinjl_pin = 0.30
-.param vthcm_pin = 0.22
-.param vthdiff_pin = 5.1m
+.param vinj_pin = 0.30
+.param vinjh_pin = {vinj_pin}
+.param vinjl_pin = {vinj_pin}
+.param vthcm_pin = 0.30
+.param vthdiff_pin = 5.43m
 
 * jot model: 340 uV/e- behind 10 kohm and 200 fF
 .param jot_uv_per_e = 340u

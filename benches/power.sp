@@ -4,7 +4,9 @@ Enaquil power: flush, then ten conversions that must all be correct
 .include benches/timing.inc
 .include benches/channel.inc
 
-vsupply vdd_src 0 {vdd}
+* The run starts at power-up: the operating point of the whole channel does not converge
+* reliably with the reset open, and the flush periods exist for exactly this start.
+vsupply vdd_src 0 pwl(0 0 100n {vdd})
 
 * jot: reset level 0.7 V, electrons 1 0 2 0 1 2 2 0 1 0 in periods 4 to 13
 vjot jot_src 0 pwl(0n 0.700000 4480n 0.700000 4481n 0.699660 5050n 0.699660 5055n 0.700000
@@ -20,14 +22,15 @@ rinj inj_src inj {rlogic}
 vistep istep_src 0 0
 ristep istep_src istep {rlogic}
 
-.save v(dout) i(vsupply) v(vdd_src)
+.save v(dout) i(vsupply) v(vdd_src) v(jot) v(xchannel.ctia_out) v(xchannel.read_p) v(xchannel.read_n)
 
 .control
-tran 1n 16u
+tran 1n 16u uic
+wrdata waves.txt v(jot) v(xchannel.ctia_out) v(xchannel.read_p) v(xchannel.read_n) v(dout)
 
 * conversions: period p is read at p + 2 us + 360 ns
 compose electrons values 1 0 2 0 1 2 2 0 1 0
-let supply = v(vdd_src)[0]
+let supply = v(vdd_src)[length(v(vdd_src)) - 1]
 let correct = 0
 let index = 0
 while index < 10

@@ -76,6 +76,10 @@ echo "cds_short_uv = $&cds_short_uv"
 echo "cds_long_uv = $&cds_long_uv"
 let residue_uv = abs(cds_long_uv - cds_short_uv)
 echo "residue_uv = $&residue_uv"
+
+* zero-electron result at the normal timing, gate leakage on Cf included
+let zero_uv = cds_short_uv
+echo "zero_uv = $&zero_uv"
 .endc
 
 .end

@@ -12,15 +12,19 @@ xcinj cinj_inner cinj_outer cap_cmim w=8.11u l=8.11u m=10 ; equal to Cs
 
 * Gate level for the switches that stay on at X while it integrates. Thin-oxide
 * NMOS gates at VDD leak hundreds of pA into X at fast_hot, which Cf integrates
-* into a threshold shift. Their gates are driven from von, a switch threshold plus
-* some overdrive above VREF, which clips near VDD in the slow corners.
-xvon_src von VBP VDD VDD sg13_lv_pmos w=1u l=0.5u ; a fifth of a tail unit, 0.5 uA
-xvon_diode von von VREF VSS sg13_lv_nmos w=0.15u l=12u ; switch replica with its source at VREF, long for the overdrive
+* into a threshold shift, and the leakage falls about fourfold per 0.15 V of gate
+* level. So von is a short-channel switch replica at VREF plus a resistor drop,
+* which gives the switches a fixed overdrive and follows their threshold from
+* fast_hot (about 0.9 V) to slow_cold (near VDD).
+xvon_src von VBP VDD VDD sg13_lv_pmos w=4u l=0.5u ; 0.8 tail unit, 2 uA
+xvon_r von von_mid VSS rppd w=0.5u l=170u ; about 90 kohm, 0.18 V of overdrive
+xvon_diode von_mid von_mid VREF VSS sg13_lv_nmos w=1u l=0.13u ; switch length, so the threshold tracks
+xvon_cap von VSS cap_cmim w=8.11u l=8.11u m=2 ; holds von through the driver edges
 cwire_von von VSS 10f
 
 * reset
 xrst X RST OUT VSS sg13_lv_nmos w=3u l=0.13u ; about 0.85 kohm at 1.08 V and slow, cold
-xrst_dummy X dummy_gate X VSS sg13_lv_nmos w=1.5u l=0.13u ; half size, takes back the charge on X
+xrst_dummy X dummy_gate X VSS sg13_lv_nmos w=1.75u l=0.13u ; a little over half size, since its gate only rises to von
 xdummy_buf1_p dummy_gate_b RSTB von von sg13_lv_pmos w=0.5u l=0.13u
 xdummy_buf1_n dummy_gate_b RSTB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xdummy_buf2_p dummy_gate dummy_gate_b von von sg13_lv_pmos w=0.5u l=0.13u
@@ -28,9 +32,9 @@ xdummy_buf2_n dummy_gate dummy_gate_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * Mode switches at the summing node. Each capacitor has a series switch to X and
 * a park switch to VREF, so the idle capacitor never floats.
-xmode_cs X mode_cs_gate cs_inner VSS sg13_lv_nmos w=4u l=0.13u ; below 1 kohm at 1.08 V and slow, cold, and no wider for gate leakage
+xmode_cs X mode_cs_gate cs_inner VSS sg13_lv_nmos w=5u l=0.13u ; 0.7 to 0.9 kohm on von, no wider for gate leakage
 xpark_cs cs_inner INJ VREF VSS sg13_lv_nmos w=1u l=0.13u
-xmode_inj X mode_inj_gate cinj_inner VSS sg13_lv_nmos w=4u l=0.13u
+xmode_inj X mode_inj_gate cinj_inner VSS sg13_lv_nmos w=5u l=0.13u
 xpark_inj cinj_inner INJB VREF VSS sg13_lv_nmos w=1u l=0.13u
 
 * mode switch drivers on von
@@ -42,6 +46,10 @@ xdrive_inj_n mode_inj_gate INJB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * injection plate, VINJH in reset and VINJL after the step
 xplate_high cinj_outer ISTEPB VINJH VSS sg13_lv_nmos w=2u l=0.13u
 xplate_low cinj_outer ISTEP VINJL VSS sg13_lv_nmos w=2u l=0.13u
+
+* Output load. It limits the bandwidth of the OTA noise that the hold capacitors
+* sample, at the cost of settling time, which has margin at 450 ns.
+xcload OUT VSS cap_cmim w=8.11u l=8.11u m=5 ; 0.5 pF, held down by the reset-release residue
 
 * estimated wire loads
 cwire_x X VSS 20f

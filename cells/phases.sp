@@ -18,7 +18,7 @@ xrdb RDB read_enable BANK VDD VSS sg13g2_and2_1
 
 * reset switch and its dummy
 * RSTD comes through two inv_1 and RSTB through one. Both end in the same small inverter, which keeps the
-* skew near 25 ps, about half of what a buf_2 against an inv_1 gives.
+* skew near 25 ps at tt, about half of what a buf_2 against an inv_1 gives.
 xrst_n rst_n RST VDD VSS sg13g2_inv_1
 xrstd RSTD rst_n VDD VSS sg13g2_inv_1
 xrstb RSTB RST VDD VSS sg13g2_inv_1

@@ -6,7 +6,10 @@ requirements and the plan. Each finding below was folded into the plan, and
 each has a test or run in this project. A second review of the plan, by
 reading alone, gave the two cases at the end. Status words: *covered* means
 the named run exists and is part of ``make test``; *pending* means it stands
-in ``signoff/pending`` with its reason.
+in ``signoff/pending`` with its reason. The figures in the status column are
+schematic figures from ``signoff sim`` runs of each bench at each corner, made
+while the design was closed, and the full sign-off run recorded in the README
+repeats them.
 
 .. list-table:: Findings of the first review
    :header-rows: 1
@@ -26,7 +29,7 @@ in ``signoff/pending`` with its reason.
        loop and settles. Half-size dummy on the reset switch.
      - Own row ``cds_residue`` (at most 3 uV) from bench ``residue``.
        ``model_agreement`` waits for the model.
-     - STATUS1
+     - covered: residue 0.3 to 1.5 uV at the four corners; model_agreement pending
    * - 2
      - A transmission gate in the jot path sat in its dead band at slow_cold,
        so a 1 e- step after a 2 e- step read 0 and settling missed.
@@ -37,7 +40,7 @@ in ``signoff/pending`` with its reason.
      - ``convert`` at every corner with every 2-then-1, 2-then-0 and 0-then-2
        pair and reset levels moving by up to 150 mV; own row ``mode_switch``
        (at most 1 kohm); ``settle`` and ``noise``.
-     - STATUS2
+     - covered: convert 100 of 100 at the four corners; mode switch 717 to 871 ohm
    * - 3
      - The reset loop ran at unity feedback with a light output and had 42 to
        57 degrees at slow_cold.
@@ -47,7 +50,7 @@ in ``signoff/pending`` with its reason.
      - ``phase_margin`` from bench ``stability``, which measures both loops
        with the real switches and jot source; ``settle`` prints the overshoot
        at RST release.
-     - STATUS3
+     - covered: lower margin 65 to 82 degrees (reset loop), overshoot printed
    * - 4
      - Benches that pass a broken circuit: a bracket inside 0 to 340 uV, a
        noise run with no DC path at X, a railed OTA that "settles", an
@@ -58,11 +61,12 @@ in ``signoff/pending`` with its reason.
        in the same run; step within 10 % of ten times its input; signed gain;
        power printed only with correct conversions; no figure when a measure
        is missing.
-     - Faults ``aux_pair_swapped`` and ``dout_stuck_high`` on the row
-       ``threshold_nominal``; unit tests of the search on a synthetic
-       comparator at -50, 170 and 400 uV, stuck comparators and a missing
-       crossing.
-     - STATUS4
+     - Fault ``aux_pair_swapped`` on the row ``threshold_nominal``, and
+       fault ``dout_stuck_high`` on the row ``threshold_bracketed`` (a stuck
+       channel has no threshold to print, so the nominal row has no value
+       there); unit tests of the search on a synthetic comparator at -50,
+       170 and 400 uV, stuck comparators and a missing crossing.
+     - covered: faults in the sign-off run, 35 unit tests
    * - 5
      - Preamps on a fixed bench current made the threshold at one pin setting
        run from -25 % to +37 % over the corners.
@@ -71,7 +75,7 @@ in ``signoff/pending`` with its reason.
        with start-up; one fixed pin setting.
      - Own row ``threshold_nominal`` (170 uV +/- 10 % at every corner);
        ``startup_time`` and ``startup_level`` at ramps of 1 and 100 us.
-     - STATUS5
+     - covered: 156.7 to 183.3 uV at the four corners; start-up met
    * - 6
      - The spread budget used the per-device coefficient as a pair's and left
        out Miller capacitance, so 80 uV held only by the seed.
@@ -89,7 +93,7 @@ in ``signoff/pending`` with its reason.
      - ``gain`` at every corner; own rows ``open_loop_gain`` (from
        ``stability``) and ``droop`` (at most 0.1 % over 400 ns at fast_hot,
        from ``settle``).
-     - STATUS7
+     - covered: gain 9.91 to 9.96, A0 68 to 72 dB, droop 0.001 % at fast_hot
    * - 8
      - PMOS input pairs at 0.40 V had no headroom at 1.08 V, slow and cold.
      - high
@@ -97,21 +101,21 @@ in ``signoff/pending`` with its reason.
        source-tied wells.
      - ``stability`` and ``quantizer`` print the margins at every corner;
        ``convert_1v0`` at slow_cold.
-     - STATUS8
+     - covered: smallest OTA margin 26 to 48 mV; convert_1v0 100 of 100 at slow_cold
    * - 9
      - The threshold bench outgrew the CI time.
      - high
      - Reduced channel with interleaved per-bank searches, stretch row at
        slow_cold only, long rows first, faults on short rows.
      - CPU seconds of each bench in the README, from the last full run.
-     - STATUS9
+     - covered: CPU time per bench in the README
    * - 10
      - The noise budget took the OTA excess factor too low and left out two
        kT/C terms.
      - high
      - Ch = 1.2 pF, OTA at 80 uW, every term in the table.
      - ``noise`` at every corner at 85 C, with each kT/C term printed.
-     - STATUS10
+     - covered: 71.9 to 76.4 uV
    * - 11
      - OTA gate leakage integrated on Cf shifted the threshold by up to
        237 uV at fast_hot.
@@ -120,7 +124,7 @@ in ``signoff/pending`` with its reason.
        a timed zero-electron run.
      - Own row ``threshold_nominal`` at every corner; ``model_agreement``
        waits for the model.
-     - STATUS11
+     - covered: zero-electron shift -17.3 uV at fast_hot; model_agreement pending
    * - 12
      - Power-up left the hold capacitors far from VREF, an INJ edge
        mid-period corrupted two conversions, and a floating idle plate leaked.
@@ -129,7 +133,7 @@ in ``signoff/pending`` with its reason.
        VREF.
      - Own row ``powerup``; own row ``convert_injection_pins`` (normal mode at
        fast_hot with the injection pins at both ends of their range).
-     - STATUS12
+     - covered: no wrong conversion after the flush at the four corners; 100 of 100 at fast_hot with the injection pins at 0.20 and 0.35 V
    * - 13
      - A small clear switch left the previous read on the quantizer inputs,
        and CLR kicked VREF.
@@ -137,7 +141,7 @@ in ``signoff/pending`` with its reason.
      - Clear switch resistance times Cq at most 10 ns at slow_cold; CLR 60 ns;
        VREF through at most 1 kohm.
      - ``convert`` 2-then-0 pairs at slow_cold; the threshold probes.
-     - STATUS13
+     - covered: convert 100 of 100 at slow_cold
    * - 14
      - On a 50 MHz grid ISTEP fell on SHR's and SHS's edges, DOUT changed on
        a clock edge, and a held ISTEP injected once.
@@ -146,3 +150,36 @@ in ``signoff/pending`` with its reason.
        RST.
      - The sequencer's bench with consecutive inject periods.
      - pending (sequencer)
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 3 30 7 25 25 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 1
+     - The threshold rows are bound on the extracted block, but the threshold
+       deck simulates the schematic quantizer. Routing capacitance of 130 fF
+       from gate to drain on each side of preamp 1 would lower alpha from 0.5
+       to 0.36 and take the spread over 80 uV while the schematic row passes.
+     - high
+     - Once qcore is drawn, the threshold deck includes the qcore netlist
+       extracted in the same CI run, with mismatch active, and fails when it
+       is missing.
+     - The threshold rows on the extracted qcore.
+     - not built yet (listed)
+   * - 2
+     - The sequencer has no defined way to step the injection or to line DOUT
+       up with a step. A counter that starts in the period of a level change
+       takes two results from the old level and counts 14 of 16.
+     - medium
+     - A port table with a level request and a tester-ready handshake, the
+       conversions discarded after a level change, and the two-period DOUT
+       alignment, checked in a bench around the channel model with that
+       latency.
+     - The sequencer's bench.
+     - not built yet (listed)

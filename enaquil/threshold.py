@@ -231,6 +231,31 @@ def write_spiceinit(directory):
     (Path(directory) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def figure_lines(result):
+    """Printed figures of a search that bracketed in both banks."""
+    lines = [
+        f"threshold_uv = {result.threshold_uv:.1f}",
+        f"in_window = {result.in_window}",
+        "bracketed = 1",
+        f"threshold_a_uv = {result.bank_a.threshold_uv:.1f}",
+        f"threshold_b_uv = {result.bank_b.threshold_uv:.1f}",
+    ]
+    for label, bank in (("a", result.bank_a), ("b", result.bank_b)):
+        history = ", ".join(f"{step:g} uV: {bit}" for step, bit in bank.probes)
+        lines.append(f"bank {label} probes: {history}")
+    return lines
+
+
+def failure_lines(error):
+    """Printed figures of a search that found no crossing.
+
+    The simulations ran, so this is a measured failure rather than a crash: the channel has no threshold
+    between -340 and +680 uV, which also puts it out of the window. No threshold is printed, so no
+    statistic over samples can pass on such a channel.
+    """
+    return [f"no threshold: {error}", "in_window = 0", "bracketed = 0"]
+
+
 def main():
     try:
         directory = os.environ["SIGNOFF_DIR"]
@@ -246,22 +271,17 @@ def main():
     probe = ChannelProbe(directory, header, netlist, vdd)
     cpu_start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
-        result = find_threshold(probe)
-    except (SearchError, SimulationError) as error:
+        lines = figure_lines(find_threshold(probe))
+    except SearchError as error:
+        lines = failure_lines(error)
+    except SimulationError as error:
         print(f"threshold: {error}", file=sys.stderr)
         return 1
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_start
 
-    print(f"threshold_uv = {result.threshold_uv:.1f}")
-    print(f"in_window = {result.in_window}")
-    print(f"threshold_a_uv = {result.bank_a.threshold_uv:.1f}")
-    print(f"threshold_b_uv = {result.bank_b.threshold_uv:.1f}")
-    for label, bank in (("a", result.bank_a), ("b", result.bank_b)):
-        history = ", ".join(f"{step:g} uV: {bit}" for step, bit in bank.probes)
-        print(f"bank {label} probes: {history}")
+    print("\n".join(lines))
     print(f"{probe.batches} transients, {probe.simulated_s * 1e6:.2f} us simulated, {cpu:.0f} s of ngspice CPU")
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -21,7 +21,49 @@ IBIAS --[bias: OTA mirrors, constant-gm cell for pre1 and pre2]
 
 ## Results
 
-RESULTS_TABLE
+All figures are schematic and come from the sign-off run `signoff run signoff/enaquil.toml` of commit
+030186b in a fresh clone, as CI runs it (`.ci/run`, 2026-12-20). The verdict was SIGNOFF OPEN: every
+row that was run is met except the stretch row for threshold sigma, and the rows of the parts not
+built yet stand in `signoff/pending`. Worst means the worst corner of the four (tt, slow_cold,
+slow_hot, fast_hot) unless the row names fewer.
+
+| Row | Limit | Worst | Where | Range over the corners |
+| --- | --- | --- | --- | --- |
+| Correct conversions, 100 jots of 0, 1 and 2 e-, typical | 100 of 100 | 100 | tt | |
+| Correct conversions, every corner | 100 of 100 | 100 | all | 100 to 100 |
+| Correct conversions at 1.0 V (stretch) | 100 of 100 | 100 | slow_cold, 1.0 V | |
+| Threshold sigma at the CTIA input, 30 mismatch samples | at most 80 uV | 57.5 uV | slow_cold | |
+| Threshold sigma (stretch) | at most 50 uV | 57.5 uV, missed | slow_cold | |
+| Share of samples with threshold in 0 to 340 uV | at least 0.9 | 1 | slow_cold, slow_hot | |
+| Gain through the test-mode injection | 9.7 to 10.3 | 9.913 | fast_hot | 9.913 to 9.960 |
+| CTIA settling error 450 ns after the step | at most 0.5 % | 0.109 % | slow_hot | 0.014 to 0.109 % |
+| Phase margin, worse of reset and amplifying loop | at least 55 deg | 65.1 deg | fast_hot | 65.1 to 82.4 deg |
+| Input-referred noise at 85 C, .noise plus kT/C estimate | at most 85 uV | 76.4 uV | fast_hot | 71.9 to 76.4 uV |
+| Average power at 1 MS/s | at most 180 uW | 145.6 uW | tt | |
+| Preamp bias settling after a supply ramp of 1 or 100 us | at most 5 us | 0 us | all | |
+| Preamp bias after a ramp against the cell started on | 0.98 to 1.02 | 1.00 | all | |
+| Nominal threshold at one pin setting (own row) | 153 to 187 uV | 156.7 and 183.3 uV | tt, fast_hot | 156.7 to 183.3 uV |
+| Threshold search bracketed in both banks (own row) | 1 | 1 | all | |
+| CDS residue with SHR 200 ns longer (own row) | at most 3 uV | 1.52 uV | fast_hot | 0.29 to 1.52 uV |
+| Wrong conversions after power-up and flush (own row) | 0 | 0 | all | |
+| OTA DC gain with the output at VREF (own row) | at least 56 dB | 68.3 dB | slow_hot | 68.3 to 72.2 dB |
+| Summing-node mode switch on-resistance (own row) | at most 1 kohm | 871 ohm | slow_hot | 717 to 871 ohm |
+| CTIA droop over 400 ns after a 50 mV step (own row) | at most 0.1 % | 0.0011 % | fast_hot | |
+| Conversions with the injection pins at 0.20 and 0.35 V (own row) | 100 of 100 | 100 | fast_hot | |
+
+The model agreement, the sequencer's bench and reset test, and its flow are not measured yet, because
+those parts are not built. The noise figure is an estimate from `.noise` weighted by the CDS
+transfer plus kT/C terms, since ngspice has no periodic noise analysis. The jot's 10 kohm source is
+noiseless in the noise bench, because its noise belongs to the jot. Both planted faults were caught
+in the same run.
+
+![The channel at tt on ten jots](doc/channel_tt.png)
+
+The plot above is written by `make demo` (`enaquil/demo.py`), which runs the power bench at tt on
+the schematic: ten jots of 1, 0, 2, 0, 1, 2, 2, 0, 1 and 0 electrons after four flush periods. It
+shows the jot, the CTIA output, the read bank's step at the quantizer input (about 2 mV per
+electron after charge sharing) and DOUT, which follows each jot two periods later. It was made on
+the tree of commit 030186b with the README changes of the next commit, which touch no circuit.
 
 ## Running it
 
@@ -77,7 +119,26 @@ the bracket that they give, out to -340 and +680 uV. A search that can't bracket
 The convert bench's jot pattern comes from `enaquil/pattern.py`, which writes
 `benches/convert_jot.inc`; `enaquil/convert_check.py` reads DOUT in the middle of each window.
 
-CPU_TABLE
+The CPU time of each bench in the same run, as the sum of its runs' times (each run is one
+single-threaded ngspice job, eight at a time on eight cores):
+
+| Bench | Runs | CPU (s) | Longest run (s) |
+| --- | --- | --- | --- |
+| convert | 7 | 7831 | 1218 |
+| threshold | 64 | 7568 | 154 |
+| powerup | 4 | 595 | 154 |
+| power | 1 | 173 | 173 |
+| settle | 4 | 103 | 27 |
+| residue | 4 | 65 | 17 |
+| startup | 8 | 64 | 13 |
+| gain | 4 | 44 | 12 |
+| stability | 4 | 17 | 6 |
+| noise | 4 | 10 | 3 |
+
+The two faults rerun the threshold bench at each corner (129 s of wall time). The whole CI run took
+48 minutes of wall time and 281 minutes of CPU on eight cores, so it misses the aim of 25 minutes,
+and on two cores it would take about 140 minutes. The convert bench runs at about 10 s of CPU per
+simulated microsecond and the threshold bench at about 5 s.
 
 ## Documents
 

@@ -62,8 +62,8 @@ in the same run.
 The plot above is written by `make demo` (`enaquil/demo.py`), which runs the power bench at tt on
 the schematic: ten jots of 1, 0, 2, 0, 1, 2, 2, 0, 1 and 0 electrons after four flush periods. It
 shows the jot, the CTIA output, the read bank's step at the quantizer input (about 2 mV per
-electron after charge sharing) and DOUT, which follows each jot two periods later. It was made on
-the tree of commit 030186b with the README changes of the next commit, which touch no circuit.
+electron after charge sharing) and DOUT, which follows each jot two periods later. It was made from
+the circuits of commit 030186b.
 
 ## Running it
 

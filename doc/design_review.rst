@@ -34,8 +34,8 @@ repeats them.
      - A transmission gate in the jot path sat in its dead band at slow_cold,
        so a 1 e- step after a 2 e- step read 0 and settling missed.
      - high
-     - No switch in the jot path. NMOS mode T-switches at the summing node,
-       static within a mode; injection references at 0.20 to 0.35 V with NMOS
+     - No switch in the jot path. NMOS mode switches at the summing node,
+       static within a mode, with the idle plate parked at VREF; injection references at 0.20 to 0.35 V with NMOS
        plate switches.
      - ``convert`` at every corner with every 2-then-1, 2-then-0 and 0-then-2
        pair and reset levels moving by up to 150 mV; own row ``mode_switch``

@@ -10,9 +10,9 @@ second preamplifier, and a test mode injects a known step through a capacitor eq
 capacitor.
 
 ```
-VINJH,VINJL --[plate sw, ISTEP]--Cinj--[mode T-sw, INJ]--+
+VINJH,VINJL --[plate sw, ISTEP]--Cinj--[mode sw, INJ]----+
                                                           |  +--Cf--[rst sw, RST]--+
-JOT --------------------------------Cs--[mode T-sw, !INJ]-+--+-(-)                  |
+JOT --------------------------------Cs--[mode sw, !INJ]---+--+-(-)                  |
                                                         X       OTA ---- CTIA_OUT --+--[bank A]--+--[pre1]--[pre2]--[StrongARM]--[latch, FF]-- DOUT
 VREF ---------------------------------------------------------(+)                   +--[bank B]--+            |
                                                                                   SHR SHS BANK CLR      VTHP,VTHN            STROBE
@@ -51,8 +51,9 @@ slow_hot, fast_hot) unless the row names fewer.
 | CTIA droop over 400 ns after a 50 mV step (own row) | at most 0.1 % | 0.0011 % | fast_hot | |
 | Conversions with the injection pins at 0.20 and 0.35 V (own row) | 100 of 100 | 100 | fast_hot | |
 
-The model agreement, the sequencer's bench and reset test, and its flow are not measured yet, because
-those parts are not built. The noise figure is an estimate from `.noise` weighted by the CDS
+The specification binds the threshold sigma and window rows on the extracted qcore, which is not drawn
+yet, so the schematic figures above do not close them. The model agreement, the sequencer's bench
+and reset test, and its flow are not measured yet, because those parts are not built. The noise figure is an estimate from `.noise` weighted by the CDS
 transfer plus kT/C terms, since ngspice has no periodic noise analysis. The jot's 10 kohm source is
 noiseless in the noise bench, because its noise belongs to the jot. Both planted faults were caught
 in the same run.
@@ -85,7 +86,7 @@ and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fai
 | Block | File | Contents |
 | --- | --- | --- |
 | ctia_ota | `cells/ctia_ota.sp` | single-ended folded cascode, PMOS input pair, regulated NMOS cascodes |
-| ctia | `cells/ctia.sp` | OTA, Cs, Cinj and Cf from one 100 fF cap_cmim unit, reset switch with half-size dummy, NMOS mode T-switches at the summing node, NMOS plate switches |
+| ctia | `cells/ctia.sp` | OTA, Cs, Cinj and Cf from one 100 fF cap_cmim unit, reset switch with half-size dummy, NMOS mode switches at the summing node with park switches that hold the idle plate at VREF, NMOS plate switches |
 | cds_bank | `cells/cds_bank.sp` | two pairs of 1.2 pF hold capacitors with sample and read switches |
 | preamp1 | `cells/preamp1.sp` | PMOS pair in weak inversion on rppd loads, A1 about 6 |
 | preamp2 | `cells/preamp2.sp` | PMOS main pair and equal threshold pair on shared rppd loads |
@@ -119,8 +120,8 @@ the bracket that they give, out to -340 and +680 uV. A search that can't bracket
 The convert bench's jot pattern comes from `enaquil/pattern.py`, which writes
 `benches/convert_jot.inc`; `enaquil/convert_check.py` reads DOUT in the middle of each window.
 
-The CPU time of each bench in the same run, as the sum of its runs' times (each run is one
-single-threaded ngspice job, eight at a time on eight cores):
+The CPU time of each bench in the same run, as the sum of its runs' wall times, which equal their
+CPU times because each run is one single-threaded ngspice job and eight ran at a time on eight cores:
 
 | Bench | Runs | CPU (s) | Longest run (s) |
 | --- | --- | --- | --- |

@@ -75,6 +75,10 @@ Failures met while building the channel, each with its cause and the fix that we
   clipped near VDD and the overdrive shrank. Fix: 5 um switches with the tracking gate level (848 ohm).
 - **A 2.5 um reset dummy over-cancelled** (residue 8.8 uV at slow_hot). 1.75 um is close to the best
   size across the corners.
+- **Mode switches as series and park devices rather than a full T.** Each capacitor has one series
+  NMOS to X and one park NMOS that holds its inner plate at VREF while it is idle. X is a virtual
+  ground at VREF, so the parked plate leaves no voltage across the off series switch, and a second
+  series device would only add resistance against the 1 kohm limit.
 - **Open: the switch gate level draws 2 uA from VREF.** It moves VREF by about 2 mV through the bench's
   1 kohm. A column that shares VREF adds this for every channel, so the level generator must move off
   VREF before the column is built.

@@ -91,7 +91,7 @@ Failures met while building the channel, each with its cause and the fix that we
   model hold capacitors fixed. Fix: the pin setting was centred on the corners (5.43 mV), which meets
   the row with 3.7 uV to spare. See `doc/attempts/threshold_nominal.md`.
 - **Operating points reached only through the transient fallback.** The sign-off run notes this for
-  the gain, settle, stability and residue benches. Stability and noise check that OUT, X and VREF
+  the gain, settle, stability and residue benches, and the threshold decks' logs show it too. Stability and noise check that OUT, X and VREF
   sit where they should before they measure, and the transient benches measure only after the CTIA
   has been reset within the run, but the cause (floating hold nodes and an open reset at t = 0) is
   still to be removed.

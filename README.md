@@ -22,7 +22,8 @@ IBIAS --[bias: OTA mirrors, constant-gm cell for pre1 and pre2]
 ## Results
 
 All figures are schematic and come from the sign-off run `signoff run signoff/enaquil.toml` of commit
-030186b in a fresh clone, as CI runs it (`.ci/run`, 2026-12-20). The verdict was SIGNOFF OPEN: every
+030186b in a fresh clone, as CI runs it (`.ci/run`, 2026-12-20), and a second such run of commit
+ef4bb39 gave the same figures and the same verdict. The verdict was SIGNOFF OPEN: every
 row that was run is met except the stretch row for threshold sigma, and the rows of the parts not
 built yet stand in `signoff/pending`. Worst means the worst corner of the four (tt, slow_cold,
 slow_hot, fast_hot) unless the row names fewer.
@@ -137,7 +138,7 @@ CPU times because each run is one single-threaded ngspice job and eight ran at a
 | noise | 4 | 10 | 3 |
 
 The two faults rerun the threshold bench at each corner (129 s of wall time). The whole CI run took
-48 minutes of wall time and 281 minutes of CPU on eight cores, so it misses the aim of 25 minutes,
+48 minutes of wall time and 281 minutes of CPU on eight cores (47 and 268 in the second run), so it misses the aim of 25 minutes,
 and on two cores it would take about 140 minutes. The convert bench runs at about 10 s of CPU per
 simulated microsecond and the threshold bench at about 5 s.
 

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from enaquil.convert_check import bit_of, levels_at
+from enaquil.pattern import REST_LEVEL_V, expected_bits, read_times
 
 RUN_DIR = Path("build/signoff/enaquil.sim.power/spec/power/tt")
 PLOT = Path("build/demo.png")
@@ -46,10 +47,9 @@ def plot(time, waves, path):
     axes[3].set_xlabel("time (us)")
     # the first periods flush the start-up transient
     axes[3].set_xlim(FIRST_PERIOD - 1, us[-1])
-    for axis, name in zip(axes[:3], ("jot", "ctia_out", None)):
-        if name:
-            shown = waves[name][us >= FIRST_PERIOD - 1] * 1e3
-            axis.set_ylim(shown.min() - 1, shown.max() + 1)
+    for axis, name in zip(axes, ("jot", "ctia_out")):
+        shown = waves[name][us >= FIRST_PERIOD - 1] * 1e3
+        axis.set_ylim(shown.min() - 1, shown.max() + 1)
     figure.suptitle("Enaquil at tt, schematic, power bench jots")
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -62,13 +62,12 @@ def main():
         return run.returncode
 
     time, waves = read_waves(RUN_DIR / "waves.txt")
-    read_times = [(FIRST_PERIOD + i + 2) * 1e-6 + 360e-9 for i in range(len(ELECTRONS))]
-    levels = levels_at(time, waves["dout"], read_times)
+    jots = [(electrons, REST_LEVEL_V) for electrons in ELECTRONS]
+    levels = levels_at(time, waves["dout"], read_times(jots, FIRST_PERIOD))
 
     wrong = 0
     print("jot  e-  expected  DOUT (V)  bit")
-    for index, (electrons, level) in enumerate(zip(ELECTRONS, levels)):
-        expected = int(electrons > 0)
+    for index, (electrons, expected, level) in enumerate(zip(ELECTRONS, expected_bits(jots), levels)):
         bit = bit_of(level, SUPPLY_V)
         wrong += bit != expected
         print(f"{index:3d}  {electrons:2d}  {expected:8d}  {level:8.3f}  {'-' if bit is None else bit}")

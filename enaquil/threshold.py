@@ -283,5 +283,6 @@ def main():
     print(f"{probe.batches} transients, {probe.simulated_s * 1e6:.2f} us simulated, {cpu:.0f} s of ngspice CPU")
     return 0
 
+
 if __name__ == "__main__":
     sys.exit(main())

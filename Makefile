@@ -1,19 +1,23 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/enaquil.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= convert
 CORNER ?= tt
+CROSSINGS := fast_hot_low,slow_cold_high,slow_fastrc_cold,slow_fastrc_hot,fast_slowrc_cold,fast_slowrc_hot
 
-.PHONY: test unit signoff sim demo pattern clean
+.PHONY: test unit signoff sim demo pattern layout extract mismatch crossings clean
 
 test: unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# every configuration runs to its verdict, and any failure fails the target
+signoff: extract
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-sim:
+sim: extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 demo:
@@ -21,6 +25,25 @@ demo:
 
 pattern:
 	$(PYTHON) -m enaquil.pattern benches/convert_jot.inc
+
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/qcore.py
+
+# Magic's netlist of the drawn core, with each transistor's fingers merged into one device. It is taken
+# from qcore's own configuration, which simulates Magic's netlist as it is.
+extract: layout
+	signoff extract signoff/qcore.toml qcore
+	$(PYTHON) -m enaquil.fingers build/extracted/qcore.spice build/extracted/qcore.merged.spice
+
+# 200 threshold samples at slow_cold on the extracted core, and one preamp 1 pair alone
+mismatch: extract
+	signoff sim sweeps/mismatch.toml threshold --corner slow_cold --samples 200 --out build/mismatch/threshold
+	signoff sim sweeps/mismatch.toml pair --corner tt --samples 200 --out build/mismatch/pair
+
+# each block's shortest bench at the crossings of the ranges
+crossings: extract
+	signoff sim sweeps/crossings.toml gain stability startup power threshold --corner $(CROSSINGS) --samples 0 --out build/crossings/channel
+	signoff sim sweeps/crossings.toml quantizer --schematic --corner $(CROSSINGS) --out build/crossings/quantizer
 
 clean:
 	rm -rf build

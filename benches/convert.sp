@@ -15,11 +15,15 @@ rinj inj_src inj {rlogic}
 vistep istep_src 0 0
 ristep istep_src istep {rlogic}
 
-.save v(dout)
+.save v(dout) v(xchannel.xbank.hold_ra) v(xchannel.xbank.hold_sa) v(xchannel.xbank.hold_rb) v(xchannel.xbank.hold_sb)
 
 .control
-tran 1n 106u uic
+* Trapezoidal steps of at most 10 ns. They match the gear run with 1 ns steps within 1 uV per jot at
+* the CTIA input, at 2.4 to 2.7 times the speed; a looser reltol stops at power-up or at STROBE.
+option method=trap
+tran 1n 106u 0 10n uic
 wrdata dout.txt v(dout)
+wrdata holds.txt v(xchannel.xbank.hold_ra) v(xchannel.xbank.hold_sa) v(xchannel.xbank.hold_rb) v(xchannel.xbank.hold_sb)
 .endc
 
 .end

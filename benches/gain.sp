@@ -54,7 +54,7 @@ ristpb istepb_src istepb {rlogic}
 
 * channel under test
 xbias vdd 0 ibias vbp vbpc vbn vbnc vbpre bias
-xctia vdd 0 jot vref vinjh vinjl rst rstb inj injb istep istepb out vbp vbpc vbn vbnc ctia
+xctia vdd 0 jot vref vinjh vinjl clr rst rstb inj injb istep istepb out vbp vbpc vbn vbnc ctia
 xbank vdd 0 out shra shsa shrb shsb rda rdb outp outn cds_bank
 
 * quantizer input stand-in, about 1 pF with its clear switches to VREF

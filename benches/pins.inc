@@ -7,7 +7,7 @@
 .param vinjh_pin = {vinj_pin}
 .param vinjl_pin = {vinj_pin}
 .param vthcm_pin = 0.30
-.param vthdiff_pin = 5.43m
+.param vthdiff_pin = 6.16m
 
 * jot model: 340 uV/e- behind 10 kohm and 200 fF
 .param jot_uv_per_e = 340u

@@ -22,10 +22,12 @@ rinj inj_src inj {rlogic}
 vistep istep_src 0 0
 ristep istep_src istep {rlogic}
 
-.save v(dout) i(vsupply) v(vdd_src) v(jot) v(xchannel.ctia_out) v(xchannel.read_p) v(xchannel.read_n)
+.save v(dout) i(vsupply) i(vvref) v(vdd_src) v(jot) v(xchannel.ctia_out) v(xchannel.read_p) v(xchannel.read_n)
 
 .control
-tran 1n 16u uic
+* step settings of the convert bench
+option method=trap
+tran 1n 16u 0 10n uic
 wrdata waves.txt v(jot) v(xchannel.ctia_out) v(xchannel.read_p) v(xchannel.read_n) v(dout)
 
 * conversions: period p is read at p + 2 us + 360 ns
@@ -51,8 +53,19 @@ echo "conversions_correct = $&correct"
 * average supply power over the ten conversion periods
 meas tran supply_charge integ i(vsupply) from=4u to=14u
 let power_uw = -supply_charge * supply / 10u * 1e6
+
+* average current into the VREF pin over the same periods
+let vref_charge = 1e30
+meas tran vref_charge integ i(vvref) from=4u to=14u
+if abs(vref_charge) > 1e29
+  echo "power: the VREF measure did not run"
+  quit 1
+end
+let vref_na = abs(vref_charge) / 10u * 1e9
+
 if correct = 10
   echo "power_uw = $&power_uw"
+  echo "vref_na = $&vref_na"
 else
   echo "power not printed: $&correct of 10 conversions correct"
 end

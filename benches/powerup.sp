@@ -23,7 +23,9 @@ ristep istep_src istep {rlogic}
 .save v(dout) v(vdd_src)
 
 .control
-tran 1n 14u uic
+* step settings of the convert bench
+option method=trap
+tran 1n 14u 0 10n uic
 
 * flush periods 0 to 3 carry 0 e- and are read at p + 2 us + 360 ns
 compose electrons values 0 0 0 0 2 0 1 2 1 0 0 2

@@ -15,6 +15,7 @@ vinjh_src vinjh_src 0 {vinjh_pin}
 vinjl_src vinjl_src 0 {vinjl_pin}
 
 * phases, one long period with SHS held to the end
+vclr   clr_src   0 pwl(0 {vdd} 60n {vdd} 61n 0)
 vrst   rst_src   0 pwl(0 0 40n 0 41n {vdd} 160n {vdd} 161n 0)
 vrstb  rstb_src  0 pwl(0 {vdd} 40n {vdd} 41n 0 160n 0 161n {vdd})
 vshr   shr_src   0 pwl(0 0 40n 0 41n {vdd} 460n {vdd} 461n 0)
@@ -24,13 +25,14 @@ vhigh  high_src  0 {vdd}
 vjot_step jot_src1 0 pwl(0 {jot_level} {t_step} {jot_level} {t_step + tedge} {jot_level - jot_step})
 vjot_flat jot_src0 0 {jot_level}
 
-.subckt settle_channel vdd jot_src vref_src vinjh_src vinjl_src rst_src rstb_src shr_src shs_src low_src high_src out
+.subckt settle_channel vdd jot_src vref_src vinjh_src vinjl_src clr_src rst_src rstb_src shr_src shs_src low_src high_src out
 ibias vdd ibias {ibias_pin}
 rvref vref_src vref {ranalog}
 rvinjh vinjh_src vinjh {ranalog}
 rvinjl vinjl_src vinjl {ranalog}
 rjot jot_src jot {jot_rs}
 cjot jot 0 {jot_c}
+rclr clr_src clr {rlogic}
 rrst rst_src rst {rlogic}
 rrstb rstb_src rstb {rlogic}
 rshr shr_src shra {rlogic}
@@ -41,14 +43,14 @@ ristep low_src istep {rlogic}
 ristepb high_src istepb {rlogic}
 rlow_b low_src bank_low {rlogic}
 xbias vdd 0 ibias vbp vbpc vbn vbnc vbpre bias
-xctia vdd 0 jot vref vinjh vinjl rst rstb inj injb istep istepb out vbp vbpc vbn vbnc ctia
+xctia vdd 0 jot vref vinjh vinjl clr rst rstb inj injb istep istepb out vbp vbpc vbn vbnc ctia
 xbank vdd 0 out shra shsa bank_low bank_low bank_low bank_low outp outn cds_bank
 cqp outp 0 1p
 cqn outn 0 1p
 .ends settle_channel
 
-xstep vdd jot_src1 vref_src vinjh_src vinjl_src rst_src rstb_src shr_src shs_src low_src high_src out1 settle_channel
-xflat vdd jot_src0 vref_src vinjh_src vinjl_src rst_src rstb_src shr_src shs_src low_src high_src out0 settle_channel
+xstep vdd jot_src1 vref_src vinjh_src vinjl_src clr_src rst_src rstb_src shr_src shs_src low_src high_src out1 settle_channel
+xflat vdd jot_src0 vref_src vinjh_src vinjl_src clr_src rst_src rstb_src shr_src shs_src low_src high_src out0 settle_channel
 
 .control
 save out1 out0 xstep.jot

@@ -3,10 +3,11 @@
 .include benches/pins.inc
 .include cells/ctia.sp
 
-* The loop gain comes from the closed-loop transfer H from VREF (the OTA's
-* positive input) to the summing node X, T = H / (1 - H). The loop is never
-* broken, so every switch, capacitor and the jot source keep their loading.
-* One channel is set to the reset, amplifying and test configurations in turn.
+* The loop gain comes from the closed-loop transfer H from the OTA's positive
+* input (the held copy of VREF, driven from the pin with CLR closed) to the
+* summing node X, T = H / (1 - H). The loop is never broken, so every switch,
+* capacitor and the jot source keep their loading. One channel is set to the
+* reset, amplifying and test configurations in turn.
 
 vdd vdd 0 {vdd}
 ibias vdd ibias {ibias_pin}
@@ -21,6 +22,7 @@ rjot jot_src jot {jot_rs}
 cjot jot 0 {jot_c}
 
 * static phases, reset configuration first
+vclr clr_src 0 {vdd}
 vrst rst_src 0 {vdd}
 vrstb rstb_src 0 0
 vshr shr_src 0 {vdd}
@@ -29,6 +31,7 @@ vinj inj_src 0 0
 vinjb injb_src 0 {vdd}
 vlow low 0 0
 vhigh high 0 {vdd}
+rclr clr_src clr {rlogic}
 rrst rst_src rst {rlogic}
 rrstb rstb_src rstb {rlogic}
 rshr shr_src shr {rlogic}
@@ -37,7 +40,7 @@ rinj inj_src inj {rlogic}
 rinjb injb_src injb {rlogic}
 
 xbias vdd 0 ibias vbp vbpc vbn vbnc vbpre bias
-xctia vdd 0 jot vref vinjh vinjl rst rstb inj injb low high out vbp vbpc vbn vbnc ctia
+xctia vdd 0 jot vref vinjh vinjl clr rst rstb inj injb low high out vbp vbpc vbn vbnc ctia
 xbank vdd 0 out shr shs low low low low outp outn cds_bank
 cqp outp 0 1p
 cqn outn 0 1p
@@ -72,7 +75,7 @@ set supply_level = $&supply
 let reset_on_ohm = 1 / @n.xctia.xrst.nsg13_lv_nmos[gds]
 echo "reset_on_ohm = $&reset_on_ohm"
 ac dec 40 1 3g
-let t_reset = (v(xctia.x) / v(vref)) / (1 - v(xctia.x) / v(vref))
+let t_reset = (v(xctia.x) / v(xctia.vref_hold)) / (1 - v(xctia.x) / v(xctia.vref_hold))
 let t_reset_db = db(t_reset)
 let t_reset_ph = 180 / pi * cph(t_reset)
 let f_reset = 1e30
@@ -137,7 +140,7 @@ let reset_off_ns = 1e9 * @n.xctia.xrst.nsg13_lv_nmos[gds]
 echo "reset_off_ns = $&reset_off_ns"
 
 ac dec 40 1 3g
-let ota_gain_db = db(v(out) / (v(vref) - v(xctia.x)))
+let ota_gain_db = db(v(out) / (v(xctia.vref_hold) - v(xctia.x)))
 let a0_db = -1e30
 meas ac a0_db find ota_gain_db at=1
 if a0_db < -1e29
@@ -145,7 +148,7 @@ if a0_db < -1e29
   quit 1
 end
 echo "a0_db = $&a0_db"
-let t_amp = (v(xctia.x) / v(vref)) / (1 - v(xctia.x) / v(vref))
+let t_amp = (v(xctia.x) / v(xctia.vref_hold)) / (1 - v(xctia.x) / v(xctia.vref_hold))
 let t_amp_db = db(t_amp)
 let t_amp_ph = 180 / pi * cph(t_amp)
 let f_amp = 1e30
@@ -175,7 +178,7 @@ let r_mode_inj = 1 / @n.xctia.xmode_inj.nsg13_lv_nmos[gds]
 let mode_switch_ohm = max($r_mode_cs_value, r_mode_inj)
 echo "mode_switch_ohm = $&mode_switch_ohm"
 ac dec 40 1 3g
-let t_test = (v(xctia.x) / v(vref)) / (1 - v(xctia.x) / v(vref))
+let t_test = (v(xctia.x) / v(xctia.vref_hold)) / (1 - v(xctia.x) / v(xctia.vref_hold))
 let t_test_db = db(t_test)
 let t_test_ph = 180 / pi * cph(t_test)
 let f_test = 1e30

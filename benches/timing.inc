@@ -15,3 +15,12 @@ rrst   rst_src    rst    {rlogic}
 rshr   shr_src    shr    {rlogic}
 rshs   shs_src    shs    {rlogic}
 rstrb  strobe_src strobe {rlogic}
+
+* The bus lines, about a row of channels long. A pin behind rlogic alone settles in picoseconds, a mode
+* that the trapezoidal rule keeps ringing at 10 ns steps until the step control gives up.
+cbus_clr clr 0 500f
+cbus_bank bank 0 500f
+cbus_rst rst 0 500f
+cbus_shr shr 0 500f
+cbus_shs shs 0 500f
+cbus_strobe strobe 0 500f

@@ -18,10 +18,14 @@ xnbpc VBPC VBN VSS VSS sg13_lv_nmos w=2u l=1u ; half a sink unit, 1.25 uA
 
 * constant-gm core in weak inversion, wells tied to sources so that I = n Ut ln(8) / Rb
 xcg_a cg_gate cg_gate VDD VDD sg13_lv_pmos w=5u l=0.5u m=10 ; W/L 100 keeps 2.5 uA in weak inversion
-xcg_b cg_nb cg_gate cg_src cg_src sg13_lv_pmos w=5u l=0.5u m=80 ; K = 8
-xcg_rb VDD cg_src VSS rppd w=1u l=132u ; Rb about 35 kohm, drawn like the preamp loads
-xcg_na cg_gate cg_nb VSS VSS sg13_lv_nmos w=2u l=2u
+xcg_b cg_cas cg_gate cg_src cg_src sg13_lv_pmos w=5u l=0.5u m=80 ; K = 8
+xcg_rb VDD cg_src VSS rppd w=1u l=106u ; Rb about 28 kohm for 2.5 uA, drawn like the preamp loads
+xcg_na cg_na cg_nb VSS VSS sg13_lv_nmos w=2u l=2u
 xcg_nb cg_nb cg_nb VSS VSS sg13_lv_nmos w=2u l=2u
+
+* NMOS cascodes, so that every mirror output sits at the diode's Vds whatever the supply
+xcg_nc cg_cas cg_cas cg_nb VSS sg13_lv_nmos w=4u l=1u ; stacked diode, the cascode gate level
+xcg_nac cg_gate cg_cas cg_na VSS sg13_lv_nmos w=4u l=1u
 
 * start-up, off once the core conducts
 xsu_pull su_kick VSS VDD VDD sg13_lv_pmos w=0.15u l=60u ; weak pull-up, about 0.1 uA standing current
@@ -29,7 +33,8 @@ xsu_sense su_kick cg_nb VSS VSS sg13_lv_nmos w=2u l=2u
 xsu_kick cg_gate su_kick VSS VSS sg13_lv_nmos w=0.5u l=1u
 
 * preamp reference, one unit device as diode
-xpre_n VBPRE cg_nb VSS VSS sg13_lv_nmos w=2u l=2u ; 2.5 uA
+xpre_n pre_mid cg_nb VSS VSS sg13_lv_nmos w=2u l=2u ; 2.5 uA
+xpre_nc VBPRE cg_cas pre_mid VSS sg13_lv_nmos w=4u l=1u
 xpre_d VBPRE VBPRE VDD VDD sg13_lv_pmos w=2u l=2u ; the preamp unit device
 
 * Fold node level for the cascode regulators. A fifth of the current is PTAT from the

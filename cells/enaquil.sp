@@ -10,9 +10,19 @@ xphases VDD VSS RST SHR SHS BANK CLR STROBE INJ ISTEP
 + rstd rstb shra shsa shrb shsb rda rdb clrd strobed injd injb istepd istepb phases
 
 * signal path
-xctia VDD VSS JOT VREF VINJH VINJL rstd rstb injd injb istepd istepb ctia_out vbp vbpc vbn vbnc ctia
+xctia VDD VSS JOT VREF VINJH VINJL clrd rstd rstb injd injb istepd istepb ctia_out vbp vbpc vbn vbnc ctia
 xbank VDD VSS ctia_out shra shsa shrb shsb rda rdb read_p read_n cds_bank
 xquantizer VDD VSS read_p read_n VREF clrd strobed VTHP VTHN vbpre DOUT quantizer
+
+* estimated wire loads of the timing bus stubs
+cw_rst RST VSS 20f
+cw_shr SHR VSS 20f
+cw_shs SHS VSS 20f
+cw_bank BANK VSS 20f
+cw_clr CLR VSS 20f
+cw_strobe STROBE VSS 20f
+cw_inj INJ VSS 20f
+cw_istep ISTEP VSS 20f
 
 * estimated wire loads between blocks
 cw_ctia_out ctia_out VSS 15f

@@ -6,10 +6,4 @@ xpre1 VDD VSS INP INN pre1p pre1n VBPRE preamp1
 xpre2 VDD VSS pre1p pre1n THP THN pre2p pre2n VBPRE preamp2
 xlatch VDD VSS pre2p pre2n CLK OUTP OUTN strongarm
 
-* estimated wire loads
-cwire1p pre1p VSS 10f
-cwire1n pre1n VSS 10f
-cwire2p pre2p VSS 10f
-cwire2n pre2n VSS 10f
-
 .ends qcore

@@ -9,9 +9,11 @@ xclkn clkb CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u          ; drives the tail an
 * tail switch
 xtail tail clkb VDD VDD sg13_lv_pmos w=8u l=0.13u           ; drops little against the input pair
 
-* input pair
-xinp p INP tail VDD sg13_lv_pmos w=8u l=2u                  ; 16 um2, offset over A1 A2 under 7 uV
-xinn q INN tail VDD sg13_lv_pmos w=8u l=2u                  ; 16 um2, offset over A1 A2 under 7 uV
+* input pair, two halves a side for the common-centroid layout
+xinp1 p INP tail VDD sg13_lv_pmos w=4u l=2u ng=2            ; 16 um2 a side, offset over A1 A2 under 7 uV
+xinp2 p INP tail VDD sg13_lv_pmos w=4u l=2u ng=2            ; other half
+xinn1 q INN tail VDD sg13_lv_pmos w=4u l=2u ng=2            ; 16 um2 a side, offset over A1 A2 under 7 uV
+xinn2 q INN tail VDD sg13_lv_pmos w=4u l=2u ng=2            ; other half
 
 * latch
 xlatp1 OUTN OUTP p VDD sg13_lv_pmos w=2u l=0.5u             ; longer than minimum for matching

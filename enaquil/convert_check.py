@@ -7,45 +7,57 @@ from pathlib import Path
 
 import numpy as np
 
-from enaquil.pattern import expected_bits, jot_sequence, read_times
+from enaquil.pattern import expected_bits, hold_times, jot_sequence, read_times
 
 HIGH_SHARE = 0.9
 LOW_SHARE = 0.1
 MIN_POINTS = 200
+NOMINAL_GAIN = 10
 
 
 class WaveformError(Exception):
     pass
 
 
-def read_waveform(path):
-    """Time and value columns of an ngspice wrdata file of one vector."""
+def read_waveforms(path, count):
+    """Time and count value columns of an ngspice wrdata file of count vectors.
+
+    wrdata writes a time column before every vector, and all of them must agree.
+    """
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"{path} is missing")
 
-    times, values = [], []
+    rows = []
     with path.open() as handle:
         for number, line in enumerate(handle, start=1):
             fields = line.split()
             if not fields:
                 continue
-            if len(fields) != 2:
-                raise WaveformError(f"{path}:{number}: expected two columns, got {len(fields)}")
+            if len(fields) != 2 * count:
+                raise WaveformError(f"{path}:{number}: expected {2 * count} columns, got {len(fields)}")
             try:
-                time, value = float(fields[0]), float(fields[1])
+                row = [float(field) for field in fields]
             except ValueError:
                 raise WaveformError(f"{path}:{number}: not a number: {line.strip()!r}") from None
-            if not (math.isfinite(time) and math.isfinite(value)):
+            if not all(math.isfinite(value) for value in row):
                 raise WaveformError(f"{path}:{number}: not finite: {line.strip()!r}")
-            if times and time < times[-1]:
+            if any(row[2 * k] != row[0] for k in range(count)):
+                raise WaveformError(f"{path}:{number}: time columns disagree")
+            if rows and row[0] < rows[-1][0]:
                 raise WaveformError(f"{path}:{number}: time runs backwards")
-            times.append(time)
-            values.append(value)
+            rows.append(row)
 
-    if len(times) < MIN_POINTS:
-        raise WaveformError(f"{path}: {len(times)} points, at least {MIN_POINTS} expected")
-    return np.array(times), np.array(values)
+    if len(rows) < MIN_POINTS:
+        raise WaveformError(f"{path}: {len(rows)} points, at least {MIN_POINTS} expected")
+    table = np.array(rows)
+    return table[:, 0], [table[:, 2 * k + 1] for k in range(count)]
+
+
+def read_waveform(path):
+    """Time and value columns of an ngspice wrdata file of one vector."""
+    times, (values,) = read_waveforms(path, 1)
+    return times, values
 
 
 def levels_at(times, values, read_times_s):
@@ -81,6 +93,33 @@ def check(path, vdd, jots=None):
     return len(jots) - len(misses), misses
 
 
+def cds_results(path, jots=None):
+    """Each jot's CDS result (Chs - Chr) referred to the CTIA input in uV, from the four hold nodes.
+
+    The file holds bank A's reset and signal nodes, then bank B's, in wrdata's order.
+    """
+    jots = jot_sequence() if jots is None else jots
+    times, (reset_a, signal_a, reset_b, signal_b) = read_waveforms(path, 4)
+    results = []
+    for time, bank_a in hold_times(jots):
+        reset, signal = (reset_a, signal_a) if bank_a else (reset_b, signal_b)
+        held = levels_at(times, signal - reset, [time])[0]
+        results.append(1e6 * held / NOMINAL_GAIN)
+    return results
+
+
+def cds_summary(results, jots=None):
+    """Mean zero-electron result and the mean step per electron above it, both in uV."""
+    jots = jot_sequence() if jots is None else jots
+    zero = [r for r, (electrons, _) in zip(results, jots) if electrons == 0]
+    per_electron = [(r, electrons) for r, (electrons, _) in zip(results, jots) if electrons > 0]
+    if not zero or not per_electron:
+        raise WaveformError("the pattern needs jots of zero and of one or more electrons")
+    zero_uv = float(np.mean(zero))
+    electron_uv = float(np.mean([(r - zero_uv) / electrons for r, electrons in per_electron]))
+    return zero_uv, electron_uv
+
+
 def main():
     directory = os.environ.get("SIGNOFF_DIR")
     supply = os.environ.get("SIGNOFF_VDD")
@@ -91,11 +130,17 @@ def main():
     try:
         vdd = float(supply)
         correct, misses = check(Path(directory) / "dout.txt", vdd)
+        results = cds_results(Path(directory) / "holds.txt")
+        zero_uv, electron_uv = cds_summary(results)
     except (ValueError, WaveformError) as error:
         print(f"convert_check: {error}", file=sys.stderr)
         return 1
 
+    lines = [f"{i} {electrons} {r:.3f}" for i, ((electrons, _), r) in enumerate(zip(jot_sequence(), results))]
+    (Path(directory) / "cds.txt").write_text("# jot electrons cds_uv\n" + "\n".join(lines) + "\n")
     print(f"correct = {correct}")
+    print(f"zero_uv = {zero_uv:.2f}")
+    print(f"electron_uv = {electron_uv:.2f}")
     for index, electrons, level in misses:
         print(f"miss: jot {index}, {electrons} e-, DOUT {level:.3f} V")
     return 0

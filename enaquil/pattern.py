@@ -11,6 +11,7 @@ RESET_RAMP_S = 5e-9
 STEP_AT_S = 480e-9
 STEP_EDGE_S = 1e-9
 READ_AT_S = 360e-9
+HOLD_AT_S = 980e-9
 UV_PER_ELECTRON = 340.0
 
 JOT_COUNT = 100
@@ -50,6 +51,17 @@ def read_times(jots=None, flush_periods=FLUSH_PERIODS):
     """DOUT read time of each jot, mid-window two periods after its own."""
     jots = jot_sequence() if jots is None else jots
     return [(flush_periods + i + 2) * PERIOD_S + READ_AT_S for i in range(len(jots))]
+
+
+def hold_times(jots=None, flush_periods=FLUSH_PERIODS):
+    """Time at which each jot's CDS pair is held and settled, and whether bank A holds it.
+
+    Bank A fills in even periods. Its pair is read from the next period's CLR, so the held values are taken
+    between SHS opening at 940 ns and the end of the period.
+    """
+    jots = jot_sequence() if jots is None else jots
+    periods = [flush_periods + i for i in range(len(jots))]
+    return [(p * PERIOD_S + HOLD_AT_S, p % 2 == 0) for p in periods]
 
 
 def jot_points(periods):

@@ -1,11 +1,11 @@
 """Decision threshold of the channel at the CTIA input, both banks.
 
-The bench runs the reduced channel (bias, CTIA, CDS bank and quantizer) in ngspice with the phases driven
-straight from the bench. Each transient carries one batch of probes, bank A's jots in even periods and bank
-B's in odd ones, and DOUT is read in the middle of its window two periods after each jot.
+The bench runs the reduced channel (bias, CTIA, CDS bank and quantizer) in one ngspice transient with the
+phases driven straight from the bench, bank A's jots in even periods and bank B's in odd ones. ngspice runs
+in pipe mode and pauses at every DOUT read, where the search reads the decision two periods after its jot
+and the preamp 2 output difference just before the STROBE that made it, and sets the next jot's step.
 """
 
-import math
 import os
 import resource
 import subprocess
@@ -13,8 +13,8 @@ import sys
 from pathlib import Path
 
 from enaquil.convert_check import WaveformError, bit_of, levels_at, read_waveform
-from enaquil.pattern import PERIOD_S, READ_AT_S, REST_LEVEL_V, jot_points, pwl_source
-from enaquil.search import SearchError, find_threshold
+from enaquil.pattern import PERIOD_S, READ_AT_S, RESET_AT_S, RESET_RAMP_S, REST_LEVEL_V, STEP_AT_S, STEP_EDGE_S
+from enaquil.search import MAX_PERIODS, ProbeError, SearchError, find_threshold
 
 ROOT = Path(__file__).resolve().parents[1]
 EDGE_S = 1e-9
@@ -28,6 +28,22 @@ SHR_NS = (40, 460)
 SHS_NS = (480, 940)
 READ_NS = (62, 999)
 STROBE_NS = (780, 860)
+PRELATCH_NS = STROBE_NS[0] - 5
+
+# The core's nets are labelled in its layout too, so the probe works on the extracted netlist.
+CORE_CELL = "qcore"
+CORE_INSTANCE = "xquantizer.xcore"
+PRELATCH_NETS = ("pre2p", "pre2n")
+
+# The reference settings are the project's (method=gear reltol=1e-4) with the step capped at 5 ns.
+# The fast ones run at reltol 1e-3 but return to 1e-4 from just before STROBE rises until DOUT has
+# changed, because at 1e-3 the StrongARM decided up to 17 uV wrong and some steps there failed. The
+# operating point is found at 1e-4 too, since some mismatch samples find none at 1e-3.
+# ENAQUIL_THRESHOLD_SIM=reference runs the comparison again after a circuit change.
+SIM_SETTINGS = {
+    "fast": {"tstep_ns": 20, "tmax_ns": 20, "reltol": "1e-3", "decision_reltol": "1e-4", "decision_ns": (775, 900)},
+    "reference": {"tstep_ns": 5, "tmax_ns": 5, "reltol": None, "decision_reltol": None, "decision_ns": None},
+}
 
 
 class SimulationError(Exception):
@@ -57,36 +73,99 @@ def windows(window_ns, periods, first=0, every=1, from_start=False):
     return result
 
 
+def pwl_lines(name, node, points):
+    lines = [f"{name} {node} 0 pwl("]
+    for time, value in points:
+        lines.append(f"+ {round(time * 1e9, 3):.10g}n {value}")
+    lines.append("+ )")
+    return lines
+
+
 def phase_source(name, windows_s, inverted=False):
     low, high = ("{vdd}", "0") if inverted else ("0", "{vdd}")
-    lines = [f"v{name} {name}_src 0 pwl("]
-    for time, is_high in phase_points(windows_s):
-        lines.append(f"+ {round(time * 1e9, 3):.10g}n {high if is_high else low}")
-    lines.append("+ )")
+    points = [(time, high if is_high else low) for time, is_high in phase_points(windows_s)]
+    lines = pwl_lines(f"v{name}", f"{name}_src", points)
     lines.append(f"r{name} {name}_src {name} {{rlogic}}")
     return "\n".join(lines) + "\n"
 
 
-def schedule(steps_a, steps_b):
-    """Jot step of every period in uV and the period of each probe, per bank."""
-    pairs = max(len(steps_a), len(steps_b))
-    steps = []
-    for j in range(pairs):
-        steps.append(steps_a[j] if j < len(steps_a) else 0.0)
-        steps.append(steps_b[j] if j < len(steps_b) else 0.0)
-    periods_a = [2 * j for j in range(len(steps_a))]
-    periods_b = [2 * j + 1 for j in range(len(steps_b))]
-    return steps, periods_a, periods_b
+def step_gate_points(periods):
+    """0 to 1 where a jot falls, back to 0 where the next reset restores the level, as in the jot pattern."""
+    points = [(0.0, 0)]
+    for p in range(periods):
+        start = p * PERIOD_S
+        if p > 0:
+            points += [(start + RESET_AT_S, 1), (start + RESET_AT_S + RESET_RAMP_S, 0)]
+        points += [(start + STEP_AT_S, 0), (start + STEP_AT_S + STEP_EDGE_S, 1)]
+    return points
 
 
 def read_time(period):
+    """DOUT read of the jot of period."""
     return (period + 2) * PERIOD_S + READ_AT_S
 
 
-def deck_text(title, steps_uv, stop_s, header, netlist, dout_file):
-    periods = len(steps_uv)
-    jot = jot_points([(REST_LEVEL_V, step * 1e-6) for step in steps_uv])
+def pause_time(period):
+    """Pause in period, after its DOUT read and before its own jot falls."""
+    return period * PERIOD_S + READ_AT_S + EDGE_S
+
+
+def prelatch_time(period):
+    """Just before the STROBE that decides the jot of period."""
+    return (period + 1) * PERIOD_S + PRELATCH_NS * 1e-9
+
+
+def subcircuit_lines(text, name):
+    """Element lines of one .subckt in a netlist, continuations joined, or None where it is not defined."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+
+    body = None
+    for line in joined:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if body is None:
+            if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
+                body = []
+        elif keyword == ".ends":
+            return body
+        else:
+            body.append(line)
+    return None
+
+
+def check_extracted_core(netlist):
+    """The quantizer core must be the one extracted from its layout in this run, never the schematic.
+
+    The threshold rows are bound on the drawn core, whose routing capacitance lowers alpha, so the deck
+    includes no core of its own and fails where the netlist that signoff hands over lacks the extracted one.
+    """
+    path = Path(netlist)
+    if not path.is_file():
+        raise SimulationError(f"{netlist} is missing")
+    body = subcircuit_lines(path.read_text(errors="replace"), CORE_CELL)
+    if body is None:
+        raise SimulationError(f"{netlist} defines no {CORE_CELL}, so there is no extracted core to judge")
+    capacitors = [line for line in body if line.lstrip()[:1].lower() == "c"]
+    if not capacitors:
+        raise SimulationError(f"{CORE_CELL} in {netlist} carries no wiring capacitance, so it is not extracted")
+    return len(capacitors)
+
+
+def prelatch_vectors():
+    return tuple(f"v({CORE_INSTANCE}.{net})" for net in PRELATCH_NETS)
+
+
+def deck_text(title, periods, header, netlist, settings):
     cells = ROOT / "cells"
+    positive, negative = prelatch_vectors()
+    stop_ns = periods * PERIOD_S * 1e9
 
     # The first period starts inside RST and SHR, so the operating point has the reset loop closed.
     phases = "".join(
@@ -103,14 +182,19 @@ def deck_text(title, steps_uv, stop_s, header, netlist, dout_file):
             phase_source("rdb", windows(READ_NS, periods, 0, 2)),
         ]
     )
+    step_gate = "\n".join(pwl_lines("vstep_gate", "step_gate", step_gate_points(periods)))
     return f"""{title}
 
 .include {header}
 .include {netlist}
 .include {cells / "ctia.sp"}
-.include {cells / "qcore.sp"}
 .include {cells / "quantizer.sp"}
 .include {ROOT / "benches" / "pins.inc"}
+
+* The drawn core's resistor segments leave gmin and source stepping without an operating point in some
+* mismatch samples, and the transient fallback then fails too. 1 pA/V from every node to ground lets gmin
+* stepping converge, and is far below the gate leakage that the summing node already carries.
+.option rshunt=1e12
 
 vvdd vdd 0 {{vdd}}
 iibias vdd ibias {{ibias_pin}}
@@ -128,7 +212,11 @@ vvthn vthn_src 0 {{vthcm_pin - vthdiff_pin/2}}
 rvthn vthn_src vthn {{ranalog}}
 
 * jot model
-{pwl_source("vjot", "jot_src", jot)}rjot jot_src jot {{jot_rs}}
+* The search sets each step with alter on vstep while step_gate is low, between the reset and the fall.
+vstep step 0 0
+{step_gate}
+bjot jot_src 0 v = {REST_LEVEL_V} - v(step) * v(step_gate)
+rjot jot_src jot {{jot_rs}}
 cjot jot 0 {{jot_c}}
 
 * test mode off
@@ -144,7 +232,7 @@ ristepb istepb_src istepb {{rlogic}}
 * phases, bank A fills in even periods
 {phases}
 xbias vdd 0 ibias vbp vbpc vbn vbnc vbpre bias
-xctia vdd 0 jot vref vinjh vinjl rst rstb inj injb istep istepb ctia_out vbp vbpc vbn vbnc ctia
+xctia vdd 0 jot vref vinjh vinjl clr rst rstb inj injb istep istepb ctia_out vbp vbpc vbn vbnc ctia
 xbank vdd 0 ctia_out shra shsa shrb shsb rda rdb read_p read_n cds_bank
 xquantizer vdd 0 read_p read_n vref clr strobe vthp vthn vbpre dout quantizer
 
@@ -158,71 +246,173 @@ cw_vbpre vbpre 0 20f
 xdout_load dout_b dout vdd 0 sg13g2_inv_1
 cdout dout 0 10f
 
-.save v(dout)
-
-.control
-tran 5n {stop_s * 1e9:.0f}n
-wrdata {dout_file} v(dout)
-.endc
+.save v(dout) {positive} {negative}
+.tran {settings["tstep_ns"]}n {stop_ns:.0f}n 0 {settings["tmax_ns"]}n
 
 .end
 """
 
 
-class ChannelProbe:
-    """probe(steps_a, steps_b) for find_threshold, one ngspice transient per call."""
+FAILURES = ("error", "timestep too small", "aborted", "no such command", "singular")
+OPERATING_POINT_FOUND = ("transient op finished successfully", "source stepping completed", "gmin stepping completed")
 
-    def __init__(self, directory, header, netlist, vdd):
+
+def failure_line(output):
+    """The first line of ngspice output that voids the run, or None.
+
+    A singular matrix met while the operating point is still being searched for, by a stepping method
+    that is then given up, is no failure where a later method of the same search converges.
+    """
+    lowered = [line.lower() for line in output]
+    found = [i for i, line in enumerate(lowered) if any(note in line for note in OPERATING_POINT_FOUND)]
+    last_found = found[-1] if found else -1
+    for i, line in enumerate(lowered):
+        if "singular matrix" in line and i < last_found:
+            continue
+        if any(failure in line for failure in FAILURES):
+            return output[i]
+    return None
+
+
+class NgspiceSession:
+    """ngspice in pipe mode, one command batch at a time, its output kept in a log."""
+
+    def __init__(self, directory, log_name):
         self.directory = Path(directory)
-        self.header = header
-        self.netlist = netlist
-        self.vdd = vdd
+        self.log = (self.directory / log_name).open("w")
         self.batches = 0
-        self.simulated_s = 0.0
-
-    def __call__(self, steps_a, steps_b):
-        self.batches += 1
-        name = f"batch{self.batches}"
-        steps, periods_a, periods_b = schedule(steps_a, steps_b)
-        reads = [read_time(p) for p in periods_a + periods_b]
-        stop = max(reads) + 20e-9
-
-        # Periods after the last probe hold the jot at rest while the quantizer decides.
-        steps += [0.0] * (math.ceil(stop / PERIOD_S) - len(steps))
-
-        dout_file = f"{name}_dout.txt"
-        (self.directory / dout_file).unlink(missing_ok=True)
-        deck = self.directory / f"{name}.sp"
-        title = f"Enaquil threshold, probe batch {self.batches}"
-        deck.write_text(deck_text(title, steps, stop, self.header, self.netlist, dout_file))
-        self.run(deck)
-        self.simulated_s += stop
-
-        try:
-            levels = levels_at(*read_waveform(self.directory / dout_file), reads)
-        except WaveformError as error:
-            raise SimulationError(f"{deck.name}: {error}") from None
-
-        bits = []
-        for period, level in zip(periods_a + periods_b, levels):
-            bit = bit_of(level, self.vdd)
-            if bit is None:
-                raise SimulationError(f"{deck.name}: DOUT at {level:.3f} V for the jot of period {period}")
-            bits.append(bit)
-        return bits[: len(periods_a)], bits[len(periods_a) :]
-
-    def run(self, deck):
-        log = deck.with_suffix(".log")
-        done = subprocess.run(
-            ["ngspice", "-b", deck.name, "-o", log.name], cwd=self.directory, capture_output=True, text=True
+        self.process = subprocess.Popen(
+            ["ngspice", "-p"],
+            cwd=self.directory,
+            stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
         )
-        if done.returncode != 0:
-            raise SimulationError(f"{deck.name}: ngspice exit {done.returncode}, see {log}")
-        text = log.read_text(errors="replace") if log.is_file() else ""
-        for line in text.splitlines():
-            lowered = line.lower()
-            if "error" in lowered or "timestep too small" in lowered or "aborted" in lowered:
-                raise SimulationError(f"{deck.name}: {line.strip()}")
+
+    def command(self, *lines):
+        self.batches += 1
+        marker = f"enaquil_sync_{self.batches}"
+        try:
+            self.process.stdin.write("\n".join(lines + (f"echo {marker}",)) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SimulationError(f"ngspice has ended, see {self.log.name}") from None
+
+        output = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            output.append(line.rstrip("\n"))
+        else:
+            raise SimulationError(f"ngspice ended during {lines[-1]!r}, see {self.log.name}")
+
+        failure = failure_line(output)
+        if failure is not None:
+            raise SimulationError(f"{failure.strip()} (see {self.log.name})")
+        return output
+
+    def value(self, expression):
+        for line in self.command(f"print {expression}"):
+            name, equals, number = line.partition(" = ")
+            if equals and name.strip() == expression:
+                try:
+                    return float(number)
+                except ValueError:
+                    break
+        raise SimulationError(f"ngspice printed no value for {expression}, see {self.log.name}")
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.process.wait()
+        self.log.close()
+
+
+class ChannelSession:
+    """The channel for find_threshold: one transient, paused at each period's DOUT read."""
+
+    def __init__(self, directory, header, netlist, vdd, setting, periods=MAX_PERIODS + 1):
+        self.directory = Path(directory)
+        self.vdd = vdd
+        self.name = f"threshold_{setting}"
+        self.settings = SIM_SETTINGS[setting]
+        self.periods = periods
+        self.deck = self.directory / f"{self.name}.sp"
+        title = f"Enaquil threshold search, {setting} settings"
+        self.deck.write_text(deck_text(title, periods, header, netlist, self.settings))
+        self.ngspice = None
+        self.started = False
+        self.period = None
+        self.waveforms = None
+
+    def start(self):
+        for name in ("dout.txt", "prelatch.txt"):
+            (self.directory / name).unlink(missing_ok=True)
+        self.ngspice = NgspiceSession(self.directory, f"{self.name}.log")
+        self.ngspice.command(f"source {self.deck.name}")
+
+    def close(self):
+        if self.ngspice is not None:
+            self.ngspice.close()
+
+    def run_to(self, period):
+        if period >= self.periods:
+            raise SimulationError(f"the deck holds {self.periods} periods, the search asked for {period + 1}")
+        if self.settings["decision_ns"] and period > 0:
+            opens, closes = self.settings["decision_ns"]
+            self._advance((period - 1) * PERIOD_S + opens * 1e-9, STROBE_NS[0] * 1e-9 - opens * 1e-9)
+            self.ngspice.command(f"option reltol={self.settings['decision_reltol']}")
+            self._advance((period - 1) * PERIOD_S + closes * 1e-9, EDGE_S + 20e-9)
+            self.ngspice.command(f"option reltol={self.settings['reltol']}")
+        self._advance(pause_time(period), STEP_AT_S - READ_AT_S - EDGE_S)
+        if self.period is None and self.settings["reltol"]:
+            self.ngspice.command(f"option reltol={self.settings['reltol']}")
+        self.period = period
+        self.waveforms = None
+
+    def _advance(self, until, slack):
+        """Run on to the first time point after until, which must come within slack."""
+        if not self.started:
+            self.ngspice.command(f"stop when time > {until:.12g}", "run")
+            self.started = True
+        else:
+            self.ngspice.command("delete all", f"stop when time > {until:.12g}", "resume")
+        reached = self.ngspice.value("time[length(time)-1]")
+        if not until < reached <= until + slack:
+            raise SimulationError(f"ngspice paused at {reached * 1e6:.4f} us, not just after {until * 1e6:.4f} us")
+
+    def set_step(self, step_uv):
+        self.ngspice.command(f"alter vstep dc = {step_uv * 1e-6:.9e}")
+
+    def decision(self, period):
+        if self.waveforms is None:
+            positive, negative = prelatch_vectors()
+            self.ngspice.command(
+                f"let prelatch = {positive} - {negative}", "wrdata dout.txt v(dout)", "wrdata prelatch.txt prelatch"
+            )
+            try:
+                self.waveforms = (
+                    read_waveform(self.directory / "dout.txt"),
+                    read_waveform(self.directory / "prelatch.txt"),
+                )
+            except WaveformError as error:
+                raise SimulationError(str(error)) from None
+        dout, prelatch = self.waveforms
+        try:
+            (level,) = levels_at(*dout, [read_time(period)])
+            (prelatch_v,) = levels_at(*prelatch, [prelatch_time(period)])
+        except WaveformError as error:
+            raise SimulationError(f"jot of period {period}: {error}") from None
+        bit = bit_of(level, self.vdd)
+        if bit is None:
+            raise SimulationError(f"DOUT at {level:.3f} V for the jot of period {period}")
+        return bit, float(prelatch_v)
 
 
 def write_spiceinit(directory):
@@ -241,8 +431,12 @@ def figure_lines(result):
         f"threshold_b_uv = {result.bank_b.threshold_uv:.1f}",
     ]
     for label, bank in (("a", result.bank_a), ("b", result.bank_b)):
-        history = ", ".join(f"{step:g} uV: {bit}" for step, bit in bank.probes)
+        history = ", ".join(f"{step:.2f} uV: {bit}" for step, bit in bank.probes)
         lines.append(f"bank {label} probes: {history}")
+        lines.append(
+            f"bank {label} pre-latch: estimate {bank.estimate_uv:.2f} uV from the window probes, "
+            f"crossing {bank.crossing_uv:.2f} uV between the bracket's ends"
+        )
     return lines
 
 
@@ -256,6 +450,21 @@ def failure_lines(error):
     return [f"no threshold: {error}", "in_window = 0", "bracketed = 0"]
 
 
+def run_search(directory, header, netlist, vdd, setting):
+    """Figure lines and the simulated periods of one search."""
+    channel = ChannelSession(directory, header, netlist, vdd, setting)
+    channel.start()
+    try:
+        result = find_threshold(channel)
+        return figure_lines(result), result.periods
+    except ProbeError:
+        raise
+    except SearchError as error:
+        return failure_lines(error), channel.period
+    finally:
+        channel.close()
+
+
 def main():
     try:
         directory = os.environ["SIGNOFF_DIR"]
@@ -266,21 +475,32 @@ def main():
     except (KeyError, ValueError) as error:
         print(f"threshold: environment not set: {error}", file=sys.stderr)
         return 1
+    setting = os.environ.get("ENAQUIL_THRESHOLD_SIM", "fast")
+    if setting not in SIM_SETTINGS:
+        print(f"threshold: ENAQUIL_THRESHOLD_SIM={setting} is not one of {', '.join(SIM_SETTINGS)}", file=sys.stderr)
+        return 1
 
     write_spiceinit(directory)
-    probe = ChannelProbe(directory, header, netlist, vdd)
-    cpu_start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
-        lines = figure_lines(find_threshold(probe))
-    except SearchError as error:
-        lines = failure_lines(error)
-    except SimulationError as error:
+        check_extracted_core(netlist)
+        try:
+            lines, periods = run_search(directory, header, netlist, vdd, setting)
+        except SimulationError as error:
+            if setting == "reference":
+                raise
+            # A failed step at reltol 1e-3 is no measurement, so the search starts again at the reference.
+            message = str(error).replace("=", ":")
+            print(f"threshold: {setting} settings failed, repeated at the reference: {message}", file=sys.stderr)
+            setting = "reference"
+            lines, periods = run_search(directory, header, netlist, vdd, setting)
+    except (ProbeError, SimulationError) as error:
         print(f"threshold: {error}", file=sys.stderr)
         return 1
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_start
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
     print("\n".join(lines))
-    print(f"{probe.batches} transients, {probe.simulated_s * 1e6:.2f} us simulated, {cpu:.0f} s of ngspice CPU")
+    simulated_us = pause_time(periods) * 1e6
+    print(f"{periods + 1} periods, {simulated_us:.2f} us simulated, {cpu:.0f} s of ngspice CPU, {setting} settings")
     return 0
 
 

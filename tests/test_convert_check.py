@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from enaquil import convert_check
+from enaquil import convert_check, pattern
 from enaquil.pattern import expected_bits, jot_sequence
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -90,9 +90,17 @@ def run(directory, vdd="1.2"):
 
 def test_command_prints_count(tmp_path):
     write(tmp_path / "dout.txt", *dout_levels(bit_levels(expected_bits())))
+    write_holds(tmp_path / "holds.txt", known_results(ripple_uv=0.0))
     done = run(tmp_path)
     assert done.returncode == 0
-    assert done.stdout.splitlines()[0] == "correct = 100"
+    assert done.stdout.splitlines()[:3] == ["correct = 100", "zero_uv = -12.00", "electron_uv = 340.00"]
+    assert len((tmp_path / "cds.txt").read_text().splitlines()) == 101
+
+
+def test_missing_holds_fail(tmp_path):
+    write(tmp_path / "dout.txt", *dout_levels(bit_levels(expected_bits())))
+    done = run(tmp_path)
+    assert done.returncode != 0 and "correct" not in done.stdout
 
 
 def test_missing_file_fails(tmp_path):
@@ -119,3 +127,63 @@ def test_too_few_points_fails(tmp_path):
     write(tmp_path / "dout.txt", np.array([0.0, 50e-6, 106e-6]), np.array([0.0, 1.2, 1.2]))
     done = run(tmp_path)
     assert done.returncode != 0 and "correct" not in done.stdout
+
+
+def write_holds(path, results_uv, gain=10.0, swap_banks=False):
+    """Hold nodes on a 10 ns grid: each jot's pair holds its result from 960 ns of its period."""
+    times = np.arange(0.0, 106e-6, 10e-9)
+    nodes = {key: np.full_like(times, 0.33) for key in ("ra", "sa", "rb", "sb")}
+    for (hold_at, bank_a), result in zip(pattern.hold_times(), results_uv):
+        if swap_banks:
+            bank_a = not bank_a
+        reset, signal = ("ra", "sa") if bank_a else ("rb", "sb")
+        window = (times > hold_at - 20e-9) & (times < hold_at + 20e-9)
+        nodes[reset][window] = 0.30
+        nodes[signal][window] = 0.30 + gain * result * 1e-6
+    columns = []
+    for key in ("ra", "sa", "rb", "sb"):
+        columns += [times, nodes[key]]
+    np.savetxt(path, np.column_stack(columns), fmt="%.9e")
+    return path
+
+
+def known_results(ripple_uv=3.0):
+    return [
+        -12.0 + 340.0 * electrons + (ripple_uv if i % 2 else -ripple_uv) for i, (electrons, _) in enumerate(jot_sequence())
+    ]
+
+
+def test_cds_known_answer(tmp_path):
+    path = write_holds(tmp_path / "holds.txt", known_results())
+    results = convert_check.cds_results(path)
+    assert results == pytest.approx(known_results(), abs=0.01)
+    zero_uv, electron_uv = convert_check.cds_summary(results)
+    assert zero_uv == pytest.approx(-12.0, abs=1.0)
+    assert electron_uv == pytest.approx(340.0, abs=1.0)
+
+
+def test_cds_reads_the_filling_bank(tmp_path):
+    path = write_holds(tmp_path / "holds.txt", known_results(), swap_banks=True)
+    results = convert_check.cds_results(path)
+    assert all(abs(r) < 1e-6 for r in results)
+
+
+def test_cds_wrong_columns_fail(tmp_path):
+    path = write(tmp_path / "holds.txt", *dout_levels([0.0] * 100))
+    with pytest.raises(convert_check.WaveformError, match="expected 8 columns"):
+        convert_check.cds_results(path)
+
+
+def test_cds_disagreeing_time_columns_fail(tmp_path):
+    path = write_holds(tmp_path / "holds.txt", known_results())
+    table = np.loadtxt(path)
+    table[5, 4] += 1e-9
+    np.savetxt(path, table, fmt="%.9e")
+    with pytest.raises(convert_check.WaveformError, match="time columns disagree"):
+        convert_check.cds_results(path)
+
+
+def test_cds_summary_needs_both_kinds():
+    jots = [(0, 0.7), (0, 0.7)]
+    with pytest.raises(convert_check.WaveformError):
+        convert_check.cds_summary([1.0, 2.0], jots)

@@ -79,9 +79,80 @@ Failures met while building the channel, each with its cause and the fix that we
   NMOS to X and one park NMOS that holds its inner plate at VREF while it is idle. X is a virtual
   ground at VREF, so the parked plate leaves no voltage across the off series switch, and a second
   series device would only add resistance against the 1 kohm limit.
-- **Open: the switch gate level draws 2 uA from VREF.** It moves VREF by about 2 mV through the bench's
-  1 kohm. A column that shares VREF adds this for every channel, so the level generator must move off
-  VREF before the column is built.
+- **VREF loaded by the switch gate level.** The power bench measured 1936 nA into VREF per channel at
+  tt, because the replica diode that sets the switch gate level had VREF as its source. A column of 256
+  channels on a 1 kohm drive would have moved VREF by about 0.5 V. Fix: the replica's source is a local
+  copy of VREF from a PMOS-input follower with a fixed sink of about 2.1 uA, so VREF sees only gates
+  (0.11 to 2.1 nA per channel over the four corners, for 6 uW at tt).
+- **The first follower raised the gate leakage.** With a 1.75 uA sink the follower sank the rest of the
+  replica current, which put the copy 5 mV above VREF and the switch gates 3 mV higher, and the
+  zero-electron result at fast_hot went from -17.2 to -18.5 uV. Fix: a 0.8-unit sink, which leaves the
+  copy 2.5 mV below VREF at fast_hot (-17.7 uV).
+- **Preamp current followed the supply.** The preamp tails carried 13 % more current at 1.32 V than at
+  1.08 V, so A1 and the threshold moved by about 10 % with the supply alone. Most of it (8 %) was the
+  NMOS mirror that feeds the preamp reference diode, whose drain sat at VDD minus a PMOS Vsg, and the
+  rest was the constant-gm core's own mirror and the tails' channel-length modulation. A longer mirror
+  was not enough (1.5 % per 100 mV even at L = 8 um). Fix: a stacked NMOS diode in the core's second
+  branch sets a cascode level, and cascodes hold every NMOS mirror drain at the diode's Vds. The tails
+  now move by 3.2 % from 1.08 to 1.32 V. The mirror had been running about 20 % above its ratio at
+  its high Vds, so Rb went from 35 to 28 kohm to keep 2.5 uA per preamp unit.
+
+## Noise bench
+
+- **alpha read 0.74 at slow_cold.** With bank B open for the Cq measure, the floating inputs went
+  through ngspice's transient operating point, landed at 0.76 V and switched preamp 1 off. Fix: the
+  inputs are held through 1 kohm for that operating point, and the input and preamp levels are checked.
+- **The quantizer inputs sat 21 mV above VREF.** Preamp gate leakage flowed into the bench's 1 Gohm DC
+  path. Fix: 10 Mohm, which is still open above about 10 kHz.
+- **`setplot noise1` picked the wrong plot.** ngspice numbers plots across analyses, so after the
+  operating point and the AC runs the noise plots are noise2 and noise3. Fix: each noise run is followed
+  by `setplot previous`.
+
+## Threshold at one pin setting
+
+- **The threshold moved by about 10 % with the supply alone** (140.8 uV at slow_cold and 1.32 V, 188.6 uV
+  at fast_hot and 1.08 V, schematic). The preamp current followed the supply through the bias mirrors
+  (see the bias note above). With cascoded mirrors the threshold moves by 1 to 3.5 % from 1.08 to
+  1.32 V; what is left is the tails' own channel-length modulation.
+- **Gate leakage set the corner spread.** On the extracted core the threshold still ran from 141.3 to
+  178.3 uV, a ratio of 1.26 that no pin setting fits into 170 uV +/- 10 %. The zero-electron result
+  was -17.7 uV at fast_hot against -5 uV elsewhere, and most of that was the thin-oxide gate current
+  of the OTA's input device on the summing node (45 pA at a Vsg of 0.22 V and 250 pA at 0.52 V at
+  fast_hot, for its 8 um2 of gate).
+  Fix: the OTA's positive input holds VREF on a capacitor of Cs + Cf, connected to the pin only while
+  CLR is high. The positive input's own gate current then moves it just as much as the summing node's
+  moves OUT, so the two cancel in the CDS result. A switch driven by RST instead opened after the reset
+  and left its charge to settle in the amplifying loop, which broke the residue row (4.5 uV at
+  slow_hot); opening with CLR, inside RST, settles it in the reset loop. The zero-electron result now
+  runs from -2.3 to -7.0 uV over the corners, and the threshold from 153.6 to 180.3 uV (ratio 1.17).
+- **The pin setting moved from 5.43 to 6.16 mV**, which centres the eight points (four corners at both
+  supply ends) at 156.4 to 183.5 uV on the extracted core, 3.4 uV inside each end. The attempts are
+  recorded in `doc/attempts/threshold_nominal.md`.
+
+## Threshold bench
+
+- **The pre-latch estimate alone is not the threshold.** It misses by 26 uV rms at slow_cold with
+  mismatch and by up to 76 uV at tt, because the StrongARM's own offset does not show in preamp 2's
+  output and is about the same for both banks. So the estimate only places the first adaptive probe,
+  and the search widens with both banks' decisions until it has a bracket of 5.3 uV or less.
+- **reltol 1e-3 gave decisions up to 17 uV wrong** and some runs stopped with a step too small at
+  STROBE. The fast setting returns to 1e-4 from 775 to 900 ns of every period, around the decision and
+  the DOUT register, and finds the operating point at 1e-4. The 87 probes replayed at both settings
+  then decided alike.
+- **The first jot of each bank read 3 to 4 uV off.** The operating point leaves the StrongARM's tail
+  node 23 mV from its steady value and bank B's hold capacitors unsampled, so only the window probes
+  use those periods.
+- **A note that contained " = " voided a run**, because signoff reads such a line as a figure. Notes go
+  to stderr with "=" removed.
+- **No operating point in one mismatch sample of thirty** at slow_cold on the extracted core: gmin and
+  source stepping stopped on a singular matrix at a node between two resistor segments of preamp 1's
+  load, and the transient fallback failed too. Fix: the deck adds 1 pA/V from every node to ground,
+  with which gmin stepping converges in every sample. The runs also got faster (36 s against 45 s of
+  CPU on average), since none needs the transient fallback.
+- **The extracted core doubled the bench's CPU time.** Magic writes every finger as a device, 152 in
+  all against 44 in the schematic. Merging the fingers of each transistor (`make extract`) keeps every
+  wiring capacitor and the kit's mismatch scaling and saves about 10 %; the rest of the extra cost is
+  the routing capacitance and the resistor segments.
 
 ## Channel
 
@@ -95,3 +166,58 @@ Failures met while building the channel, each with its cause and the fix that we
   sit where they should before they measure, and the transient benches measure only after the CTIA
   has been reset within the run, but the cause (floating hold nodes and an open reset at t = 0) is
   still to be removed.
+
+## Layout of qcore
+
+- **The StrongARM decided OUTP for every input down to -2 mV** at the core input on its first
+  extraction. With one-finger halves the pair row ended on p at both ends, and the p and q lines ran
+  different lengths, so p carried 2.3 fF more than q. Fix: two-finger halves, so every p and q column
+  lies inside the row, and every P and N line starts and ends together.
+- **The decision point then sat at -50 to -100 uV** at the core input. The CLK line over the outputs
+  and the clock PMOS on the q side coupled 20 to 30 aF more into OUTP and q. Fix: the clock inverter
+  moved past the outputs into its own small well, with clkb on the axis and the outputs leaving
+  mirrored through the top and bottom edges.
+- **Then at -100 to -200 uV.** Point-symmetric latch devices put the OUTP column next to the tail
+  switch. Fix: mirror-symmetric latch devices, with the cross-coupling through one Metal2 link a side.
+  The StrongARM moves its decision point by 100 to 200 uV at the core input for 0.1 fF on OUTP or p,
+  so its outputs and internal nodes are balanced to about 10 aF.
+- **Four DRC errors on the first pass:** a pSD gap of 0.24 um between diffusions in a row (pSD now
+  covers every PMOS row), a SalBlock gap of 0.40 um between rppd strips (pitch from 2.8 to 3.0 um), M1
+  spacing where a rail passed a narrow-gate contact (contact moved), and a pSD gap between the halves
+  of the StrongARM tail switch (bridged).
+
+## Simulation settings
+
+Every deck ran at `method=gear reltol=1e-4`, and the whole-channel decks at `tran 1n`, which caps the
+step at 1 ns. Each looser setting was run beside the tight one on the same tree, and kept only where
+each jot's CDS result (Chs - Chr, referred to the CTIA input) stayed within 3 uV and each figure within
+its tolerance. The CDS results come from the convert bench's `cds.txt` (written by
+`enaquil/convert_check.py`), compared jot by jot. CPU seconds are per run, measured with up to eight
+runs at once on eight cores.
+
+| Bench, corner | Setting | CPU (s) | Largest change |
+| --- | --- | --- | --- |
+| convert, tt | gear, reltol 1e-4, 1 ns ceiling (before) | 1197 | |
+| convert, tt | trap, reltol 1e-4, 10 ns ceiling (kept) | 435 | 0.41 uV per jot |
+| convert, slow_cold | gear, reltol 1e-4, 1 ns ceiling (before) | 1139 | |
+| convert, slow_cold | trap, reltol 1e-4, 10 ns ceiling (kept) | 422 | 0.26 uV per jot |
+| convert, tt / slow_cold | gear, reltol 1e-4, 10 ns ceiling | 639 / 638 | 0.51 / 0.71 uV |
+| convert, tt / slow_cold | gear, reltol 3e-4, 10 ns ceiling | 591 / 572 | 0.54 / 0.81 uV |
+| convert, tt | gear, reltol 1e-4, 10 ns ceiling, KLU | 584 | 0.52 uV |
+| convert | reltol 1e-3 (gear or trap, 10 or 20 ns) | | stopped with a step too small at power-up or at STROBE at some corners |
+| convert | gear or trap, reltol 1e-4, 20 ns ceiling | | stopped at STROBE at tt |
+| convert, tt | reltol 1e-3 outside 760 to 920 ns of each period | 819 to 1137 | slower; trap stopped at fast_hot |
+| power, tt / slow_cold | before / kept | 232 / 117, 233 / 109 | power within 0.01 %, same decisions |
+| powerup, tt / slow_cold | before / kept | 199 / 94, 200 / 93 | same decisions |
+| threshold, nominal | seven transients of bisection (before) | 99 to 150 | |
+| threshold, nominal | one adaptive ngspice session, fast setting (kept) | 15 to 26 | within 3 uV of the reference setting |
+
+The convert bench kept the trapezoidal rule at 10 ns, the fastest setting that matched. It also ran
+through at slow_hot, fast_hot and slow_cold at 1.0 V with the drawn core (736, 824 and 730 s, four runs
+at once), but the first sign-off run with it stopped at slow_cold, at STROBE of period 83, with the step
+control in trouble at the CLR pin. Each timing pin was a node behind 200 ohm with a few femtofarads,
+a mode of a few picoseconds that the trapezoidal rule does not damp at 10 ns steps. The timing bus now
+has 500 fF of line at each pin, about a row of channels long, and the four corners then ran through
+(590 to 698 s, eight runs at once). The power and power-up benches take the same setting. The threshold runs are
+schematic figures; on the extracted core a nominal run costs 33 to 38 s and a mismatch sample 36 s on
+average. The CI figures of every bench are in the README.

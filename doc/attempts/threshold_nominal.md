@@ -23,3 +23,31 @@ the setting that centres the extremes is 6.16 mV x 0.882 = 5.43 mV. The threshol
 with 3.7 uV to spare at both ends, which is close to the search's own resolution of 5.3 uV. The
 spread itself (27 uV) is the leakage at fast_hot and the cap_cmim corner against the preamp's gate
 capacitance, and narrowing it is the next step for this row.
+
+## The row at both supply ends, on the extracted core
+
+The row now holds at 1.08 and 1.32 V on each of the four corners, judged on the extracted qcore with the
+threshold bench's adaptive search (`signoff sim signoff/enaquil.toml threshold --corner
+tt,slow_cold,slow_hot,fast_hot --samples 0`).
+
+### Attempt 3: supply dependence removed at its cause, 5.43 mV
+
+With the preamp reference on plain mirrors, the tail current rose by 13 % from 1.08 to 1.32 V (8 % of
+it the mirror under the reference diode). NMOS cascodes on every mirror of the constant-gm cell and the
+preamp reference cut that to 3.2 %. On the extracted core the threshold then ran from 141.3 uV
+(slow_cold, 1.32 V) to 178.3 uV (fast_hot, 1.08 V), a ratio of 1.26, so no pin setting could meet the
+row. Missed.
+
+### Attempt 4: the OTA's gate leakage cancelled, pins centred at 6.05 mV
+
+The fast_hot excess was the OTA input device's gate current integrating on Cf (zero-electron result
+-17.7 uV there against about -5 uV elsewhere). The OTA's positive input now holds VREF on a capacitor of
+Cs + Cf, so its own gate current cancels the summing node's. At 5.43 mV the threshold ran from 140.5 to
+165.7 uV (ratio 1.18), and at 6.05 mV from 156.5 to 184.3 uV. Met, but a later netlist of the same core
+with merged fingers and 1 pA/V to ground in the deck gave 153.6 uV at slow_cold and 1.32 V, within the
+search's resolution of the limit.
+
+### Attempt 5: pins at 6.16 mV
+
+The same eight points gave 156.4 uV (slow_cold, 1.32 V) to 183.5 uV (fast_hot, 1.08 V), 3.4 uV inside
+each end of the row. Met.

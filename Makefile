@@ -20,7 +20,7 @@ signoff: extract
 sim: extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-demo:
+demo: extract
 	$(PYTHON) -m enaquil.demo
 
 pattern:

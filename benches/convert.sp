@@ -18,9 +18,10 @@ ristep istep_src istep {rlogic}
 .save v(dout) v(xchannel.xbank.hold_ra) v(xchannel.xbank.hold_sa) v(xchannel.xbank.hold_rb) v(xchannel.xbank.hold_sb)
 
 .control
-* Trapezoidal steps of at most 10 ns. They match the gear run with 1 ns steps within 1 uV per jot at
-* the CTIA input, at 2.4 to 2.7 times the speed; a looser reltol stops at power-up or at STROBE.
-option method=trap
+* Trapezoidal steps of at most 10 ns, damped with xmu=0.4, because the pure rule kept picosecond
+* modes at the logic pins ringing until the step control gave up. reltol 1e-3 stops at power-up or at
+* STROBE. Each jot's CDS result stays within 1 uV of the gear run with 1 ns steps.
+option method=trap xmu=0.4
 tran 1n 106u 0 10n uic
 wrdata dout.txt v(dout)
 wrdata holds.txt v(xchannel.xbank.hold_ra) v(xchannel.xbank.hold_sa) v(xchannel.xbank.hold_rb) v(xchannel.xbank.hold_sb)

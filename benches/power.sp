@@ -26,7 +26,7 @@ ristep istep_src istep {rlogic}
 
 .control
 * step settings of the convert bench
-option method=trap
+option method=trap xmu=0.4
 tran 1n 16u 0 10n uic
 wrdata waves.txt v(jot) v(xchannel.ctia_out) v(xchannel.read_p) v(xchannel.read_n) v(dout)
 

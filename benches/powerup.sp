@@ -24,7 +24,7 @@ ristep istep_src istep {rlogic}
 
 .control
 * step settings of the convert bench
-option method=trap
+option method=trap xmu=0.4
 tran 1n 14u 0 10n uic
 
 * flush periods 0 to 3 carry 0 e- and are read at p + 2 us + 360 ns

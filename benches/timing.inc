@@ -16,8 +16,7 @@ rshr   shr_src    shr    {rlogic}
 rshs   shs_src    shs    {rlogic}
 rstrb  strobe_src strobe {rlogic}
 
-* The bus lines, about a row of channels long. A pin behind rlogic alone settles in picoseconds, a mode
-* that the trapezoidal rule keeps ringing at 10 ns steps until the step control gives up.
+* bus lines, about a row of channels long
 cbus_clr clr 0 500f
 cbus_bank bank 0 500f
 cbus_rst rst 0 500f

@@ -53,9 +53,9 @@ xdummy_buf2_n dummy_gate dummy_gate_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * Mode switches at the summing node. Each capacitor has a series switch to X and
 * a park switch to VREF, so the idle capacitor never floats.
-xmode_cs X mode_cs_gate cs_inner VSS sg13_lv_nmos w=5u l=0.13u ; 0.7 to 0.9 kohm on von, no wider for gate leakage
+xmode_cs X mode_cs_gate cs_inner VSS sg13_lv_nmos w=6u l=0.13u ; 0.6 to 0.9 kohm on von at every crossing, no wider for gate leakage
 xpark_cs cs_inner INJ VREF VSS sg13_lv_nmos w=1u l=0.13u
-xmode_inj X mode_inj_gate cinj_inner VSS sg13_lv_nmos w=5u l=0.13u
+xmode_inj X mode_inj_gate cinj_inner VSS sg13_lv_nmos w=6u l=0.13u
 xpark_inj cinj_inner INJB VREF VSS sg13_lv_nmos w=1u l=0.13u
 
 * mode switch drivers on von

@@ -4,12 +4,14 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the
 requirements and the plan. Each finding below was folded into the plan, and
 each has a test or run in this project. A second review of the plan, by
-reading alone, gave the two cases at the end. Status words: *covered* means
-the named run exists and is part of ``make test``; *pending* means it stands
-in ``signoff/pending`` with its reason. The figures in the status column are
-schematic figures from ``signoff sim`` runs of each bench at each corner, made
-while the design was closed, and the full sign-off run recorded in the README
-repeats them.
+reading alone, gave the two cases of the second table, and a review of the
+first cut and of the plan's additions gave findings 15 to 18 in the last one.
+Status words: *covered* means the named run exists and is part of ``make
+test`` or is a make target whose result the README records; *pending* means
+it stands in ``signoff/pending`` with its reason. The figures in the status
+column come from the full sign-off run recorded in the README, where the
+threshold rows and every bench that contains the quantizer core simulate its
+extracted netlist.
 
 .. list-table:: Findings of the first review
    :header-rows: 1
@@ -29,7 +31,7 @@ repeats them.
        loop and settles. Half-size dummy on the reset switch.
      - Own row ``cds_residue`` (at most 3 uV) from bench ``residue``.
        ``model_agreement`` waits for the model.
-     - covered: residue 0.3 to 1.5 uV at the four corners; model_agreement pending
+     - covered: residue 0.01 to 1.2 uV at the four corners; model_agreement pending
    * - 2
      - A transmission gate in the jot path sat in its dead band at slow_cold,
        so a 1 e- step after a 2 e- step read 0 and settling missed.
@@ -40,7 +42,7 @@ repeats them.
      - ``convert`` at every corner with every 2-then-1, 2-then-0 and 0-then-2
        pair and reset levels moving by up to 150 mV; own row ``mode_switch``
        (at most 1 kohm); ``settle`` and ``noise``.
-     - covered: convert 100 of 100 at the four corners; mode switch 717 to 871 ohm
+     - covered: convert 100 of 100 at the four corners; mode switch 737 to 903 ohm
    * - 3
      - The reset loop ran at unity feedback with a light output and had 42 to
        57 degrees at slow_cold.
@@ -50,7 +52,7 @@ repeats them.
      - ``phase_margin`` from bench ``stability``, which measures both loops
        with the real switches and jot source; ``settle`` prints the overshoot
        at RST release.
-     - covered: lower margin 65 to 82 degrees (reset loop), overshoot printed
+     - covered: lower margin 65 to 82 degrees, overshoot printed
    * - 4
      - Benches that pass a broken circuit: a bracket inside 0 to 340 uV, a
        noise run with no DC path at X, a railed OTA that "settles", an
@@ -61,12 +63,13 @@ repeats them.
        in the same run; step within 10 % of ten times its input; signed gain;
        power printed only with correct conversions; no figure when a measure
        is missing.
-     - Fault ``aux_pair_swapped`` on the row ``threshold_nominal``, and
-       fault ``dout_stuck_high`` on the row ``threshold_bracketed`` (a stuck
-       channel has no threshold to print, so the nominal row has no value
-       there); unit tests of the search on a synthetic comparator at -50,
-       170 and 400 uV, stuck comparators and a missing crossing.
-     - covered: faults in the sign-off run, 35 unit tests
+     - Fault ``threshold_pins_crossed`` on the row ``threshold_nominal``,
+       and fault ``dout_stuck_high`` on the row ``threshold_bracketed`` (a
+       stuck channel has no threshold to print, so the nominal row has no
+       value there); unit tests of the search on a synthetic comparator,
+       with and without an offset that the pre-latch estimate misses, stuck
+       comparators, a missing crossing and a garbled pre-latch value.
+     - covered: both faults caught in the sign-off run; unit tests in ``tests/``
    * - 5
      - Preamps on a fixed bench current made the threshold at one pin setting
        run from -25 % to +37 % over the corners.
@@ -75,15 +78,16 @@ repeats them.
        with start-up; one fixed pin setting.
      - Own row ``threshold_nominal`` (170 uV +/- 10 % at every corner);
        ``startup_time`` and ``startup_level`` at ramps of 1 and 100 us.
-     - covered: 156.7 to 183.3 uV at the four corners; start-up met
+     - covered: 156.4 to 183.5 uV at the four corners and both supply ends, extracted core; start-up met
    * - 6
      - The spread budget used the per-device coefficient as a pair's and left
        out Miller capacitance, so 80 uV held only by the seed.
      - medium
      - Corrected table at Ch = 1.2 pF; preamp 2 at four times the area.
-     - A 200-sample threshold run at slow_cold (sigma at most 65 uV) and a
-       one-pair mismatch run, both make targets.
-     - pending (next issue)
+     - ``make mismatch``: 200 threshold samples at slow_cold on the extracted
+       core against the plan's 65 uV, and 200 samples of one preamp 1 pair
+       alone against the kit's per-device coefficient.
+     - covered: see the README's mismatch section for the figures
    * - 7
      - Finite A0, the capacitor perimeter term and reset-switch leakage across
        Cf together cost over 3 % of gain at fast_hot.
@@ -93,7 +97,7 @@ repeats them.
      - ``gain`` at every corner; own rows ``open_loop_gain`` (from
        ``stability``) and ``droop`` (at most 0.1 % over 400 ns at fast_hot,
        from ``settle``).
-     - covered: gain 9.91 to 9.96, A0 68 to 72 dB, droop 0.001 % at fast_hot
+     - covered: gain 9.94 to 9.96, A0 68 to 72 dB, droop 0.001 % at fast_hot
    * - 8
      - PMOS input pairs at 0.40 V had no headroom at 1.08 V, slow and cold.
      - high
@@ -108,32 +112,36 @@ repeats them.
      - Reduced channel with interleaved per-bank searches, stretch row at
        slow_cold only, long rows first, faults on short rows.
      - CPU seconds of each bench in the README, from the last full run.
-     - covered: CPU time per bench in the README
+     - covered: see finding 15
    * - 10
      - The noise budget took the OTA excess factor too low and left out two
        kT/C terms.
      - high
      - Ch = 1.2 pF, OTA at 80 uW, every term in the table.
      - ``noise`` at every corner at 85 C, with each kT/C term printed.
-     - covered: 71.9 to 76.4 uV
+     - covered: 70.6 to 76.2 uV
    * - 11
      - OTA gate leakage integrated on Cf shifted the threshold by up to
        237 uV at fast_hot.
      - medium
      - Gate-area limit on the OTA input pair; the model takes its offset from
        a timed zero-electron run.
-     - Own row ``threshold_nominal`` at every corner; ``model_agreement``
-       waits for the model.
-     - covered: zero-electron shift -17.3 uV at fast_hot; model_agreement pending
+     - Own row ``threshold_nominal`` at every corner and both supply ends;
+       ``cds_residue``, whose bench prints the zero-electron result;
+       ``model_agreement`` waits for the model.
+     - covered: the OTA's positive input now holds VREF on Cs + Cf, so its
+       gate leakage cancels the summing node's; zero-electron result -7.0
+       to -2.3 uV over the corners; model_agreement pending
    * - 12
      - Power-up left the hold capacitors far from VREF, an INJ edge
        mid-period corrupted two conversions, and a floating idle plate leaked.
      - high
      - Four flush periods, INJ changes only in RST, idle plate parked at
        VREF.
-     - Own row ``powerup``; own row ``convert_injection_pins`` (normal mode at
-       fast_hot with the injection pins at both ends of their range).
-     - covered: no wrong conversion after the flush at the four corners; 100 of 100 at fast_hot with the injection pins at 0.20 and 0.35 V
+     - Own row ``powerup``; own row ``injection_pins`` (normal mode at
+       fast_hot with the injection pins at both ends of their range, on the
+       power bench).
+     - covered: no wrong conversion after the flush at the four corners; 10 of 10 at fast_hot with the injection pins at 0.20 and 0.35 V
    * - 13
      - A small clear switch left the previous read on the quantizer inputs,
        and CLR kicked VREF.
@@ -171,7 +179,9 @@ repeats them.
        extracted in the same CI run, with mismatch active, and fails when it
        is missing.
      - The threshold rows on the extracted qcore.
-     - not built yet (listed)
+     - covered: the threshold bench takes qcore from the netlist that signoff
+       extracts in the same run, with mismatch, and exits non-zero where that
+       core is missing or carries no wiring capacitance (unit tests of both)
    * - 2
      - The sequencer has no defined way to step the injection or to line DOUT
        up with a step. A counter that starts in the period of a level change
@@ -183,3 +193,50 @@ repeats them.
        latency.
      - The sequencer's bench.
      - not built yet (listed)
+
+.. list-table:: Findings of the review of the first cut
+   :header-rows: 1
+   :widths: 3 30 7 25 25 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 15
+     - CI took 281 CPU minutes, about 140 minutes on two cores, before the
+       extracted threshold rows were added.
+     - high
+     - Looser settings kept only where each jot's CDS result and each
+       threshold matched the tight setting within 3 uV; one adaptive ngspice
+       session per threshold sample; own rows on the shortest deck.
+     - CPU of each bench in the README; the settings table in
+       ``doc/design_notes.md``.
+     - covered: see the README's CPU table
+   * - 16
+     - The noise estimate left out the quantizer's noise and typed alpha and
+       Cq in as constants.
+     - medium
+     - Preamp and StrongARM noise referred through gains measured in the same
+       run; alpha and Cq measured in the same run.
+     - ``noise`` at every corner at 85 C.
+     - covered: 70.6 to 76.2 uV, quantizer terms 12.6 to 14.2 uV
+   * - 17
+     - The switch gate level drew 2 uA per channel from VREF.
+     - high
+     - The replica takes its current from a local copy of VREF made by a
+       follower; VREF sees gates only.
+     - Own row ``vref_current`` (at most 10 nA per channel, every corner,
+       whole-channel transient).
+     - covered: 0.12 to 1.6 nA
+   * - 18
+     - The nominal threshold held with 3.7 uV to spare and moved by about
+       10 % with the supply.
+     - high
+     - Cascoded bias mirrors remove the supply dependence at its cause; the
+       OTA's gate leakage is cancelled at its positive input; the pins are
+       centred on the extracted core.
+     - Own row ``threshold_nominal`` on the extracted qcore at every corner
+       and at 1.08 and 1.32 V.
+     - covered: 156.4 to 183.5 uV over the eight points

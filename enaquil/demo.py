@@ -50,7 +50,7 @@ def plot(time, waves, path):
     for axis, name in zip(axes, ("jot", "ctia_out")):
         shown = waves[name][us >= FIRST_PERIOD - 1] * 1e3
         axis.set_ylim(shown.min() - 1, shown.max() + 1)
-    figure.suptitle("Enaquil at tt, schematic, power bench jots")
+    figure.suptitle("Enaquil at tt, extracted qcore, power bench jots")
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=80)

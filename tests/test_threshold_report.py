@@ -69,7 +69,7 @@ def test_failed_fast_run_is_repeated_at_the_reference(bench_environment, monkeyp
     out, err = capsys.readouterr()
     assert settings == ["fast", "reference"]
     assert "repeated at the reference" in err
-    assert "=" not in err
+    assert "=" not in err and "Timestep too small" not in err and "threshold_fast.log" in err
     assert figures(out.splitlines())["bracketed"] == "1"
     assert "reference settings" in out.splitlines()[-1]
 

@@ -14,94 +14,77 @@ VINJH,VINJL --[plate sw, ISTEP]--Cinj--[mode sw, INJ]----+
                                                           |  +--Cf--[rst sw, RST]--+
 JOT --------------------------------Cs--[mode sw, !INJ]---+--+-(-)                  |
                                                         X       OTA ---- CTIA_OUT --+--[bank A]--+--[pre1]--[pre2]--[StrongARM]--[latch, FF]-- DOUT
-VREF ---------------------------------------------------------(+)                   +--[bank B]--+            |
-                                                                                  SHR SHS BANK CLR      VTHP,VTHN            STROBE
-IBIAS --[bias: OTA mirrors, constant-gm cell for pre1 and pre2]
+VREF --[hold sw, CLR]--+--------------------------------------(+)                   +--[bank B]--+            |
+                   Cs + Cf                                                        SHR SHS BANK CLR      VTHP,VTHN            STROBE
+IBIAS --[bias: OTA mirrors, constant-gm cell with cascoded mirrors for pre1 and pre2]
 ```
 
 ## Results
 
-All figures are schematic and come from the sign-off run `signoff run signoff/enaquil.toml` of commit
-030186b in a fresh clone, as CI runs it (`.ci/run`, 2026-12-20), and a second such run of commit
-ef4bb39 gave the same figures and the same verdict. The verdict was SIGNOFF OPEN: every
-row that was run is met except the stretch row for threshold sigma, and the rows of the parts not
-built yet stand in `signoff/pending`. Worst means the worst corner of the four (tt, slow_cold,
-slow_hot, fast_hot) unless the row names fewer.
+@@RESULTS@@
 
-| Row | Limit | Worst | Where | Range over the corners |
-| --- | --- | --- | --- | --- |
-| Correct conversions, 100 jots of 0, 1 and 2 e-, typical | 100 of 100 | 100 | tt | |
-| Correct conversions, every corner | 100 of 100 | 100 | all | 100 to 100 |
-| Correct conversions at 1.0 V (stretch) | 100 of 100 | 100 | slow_cold, 1.0 V | |
-| Threshold sigma at the CTIA input, 30 mismatch samples | at most 80 uV | 57.5 uV | slow_cold | |
-| Threshold sigma (stretch) | at most 50 uV | 57.5 uV, missed | slow_cold | |
-| Share of samples with threshold in 0 to 340 uV | at least 0.9 | 1 | slow_cold, slow_hot | |
-| Gain through the test-mode injection | 9.7 to 10.3 | 9.913 | fast_hot | 9.913 to 9.960 |
-| CTIA settling error 450 ns after the step | at most 0.5 % | 0.109 % | slow_hot | 0.014 to 0.109 % |
-| Phase margin, worse of reset and amplifying loop | at least 55 deg | 65.1 deg | fast_hot | 65.1 to 82.4 deg |
-| Input-referred noise at 85 C, .noise plus kT/C estimate | at most 85 uV | 76.4 uV | fast_hot | 71.9 to 76.4 uV |
-| Average power at 1 MS/s | at most 180 uW | 145.6 uW | tt | |
-| Preamp bias settling after a supply ramp of 1 or 100 us | at most 5 us | 0 us | all | |
-| Preamp bias after a ramp against the cell started on | 0.98 to 1.02 | 1.00 | all | |
-| Nominal threshold at one pin setting (own row) | 153 to 187 uV | 156.7 and 183.3 uV | tt, fast_hot | 156.7 to 183.3 uV |
-| Threshold search bracketed in both banks (own row) | 1 | 1 | all | |
-| CDS residue with SHR 200 ns longer (own row) | at most 3 uV | 1.52 uV | fast_hot | 0.29 to 1.52 uV |
-| Wrong conversions after power-up and flush (own row) | 0 | 0 | all | |
-| OTA DC gain with the output at VREF (own row) | at least 56 dB | 68.3 dB | slow_hot | 68.3 to 72.2 dB |
-| Summing-node mode switch on-resistance (own row) | at most 1 kohm | 871 ohm | slow_hot | 717 to 871 ohm |
-| CTIA droop over 400 ns after a 50 mV step (own row) | at most 0.1 % | 0.0011 % | fast_hot | |
-| Conversions with the injection pins at 0.20 and 0.35 V (own row) | 100 of 100 | 100 | fast_hot | |
+## The drawn quantizer core
 
-The specification binds the threshold sigma and window rows on the extracted qcore, which is not drawn
-yet, so the schematic figures above do not close them. The model agreement, the sequencer's bench
-and reset test, and its flow are not measured yet, because those parts are not built. The noise figure is an estimate from `.noise` weighted by the CDS
-transfer plus kT/C terms, since ngspice has no periodic noise analysis. The jot's 10 kohm source is
-noiseless in the noise bench, because its noise belongs to the jot. Both planted faults were caught
-in the same run.
+![qcore as drawn](doc/qcore_layout.png)
 
-![The channel at tt on ten jots](doc/channel_tt.png)
+qcore (preamp 1, preamp 2 and the StrongARM) is the drawn block. `layout/qcore.py` places the kit's
+PCells and draws the wires, and `make layout` writes `build/gds/qcore.gds` and the plot above
+(`doc/qcore_layout.png`, written by the same script). The signal runs from left to right along a
+horizontal axis, P nets below it and N nets above, so every differential net is routed mirror-symmetric.
+Each input pair (preamp 1, preamp 2's main and threshold pairs, the StrongARM) is an A B B A row of the
+halves that the schematic splits, with a dummy at each end, in a source-tied n-well with its own ntap
+ring. Each preamp's two loads lie side by side in the same orientation, four equal rppd segments each.
+ptap guard rings surround each preamp, the StrongARM and the block, and every port and the inner nets
+pre1p, pre1n, pre2p and pre2n are labelled on metal in the top cell.
 
-The plot above is written by `make demo` (`enaquil/demo.py`), which runs the power bench at tt on
-the schematic: ten jots of 1, 0, 2, 0, 1, 2, 2, 0, 1 and 0 electrons after four flush periods. It
-shows the jot, the CTIA output, the read bank's step at the quantizer input (about 2 mV per
-electron after charge sharing) and DOUT, which follows each jot two periods later. It was made from
-the circuits of commit 030186b.
+@@LAYOUT@@
+
+The StrongARM is the most sensitive part of the drawing: 0.1 fF more on OUTP or on its internal node p
+moves its decision point by 100 to 200 uV at the core input, so those nodes are balanced to about 10 aF.
 
 ## Running it
 
-    make test                          # unit tests, then the whole sign-off (what CI runs)
-    make demo                          # the channel at typical on ten jots, DOUT against the expected bits
+    make test                          # unit tests, then signoff run on every configuration (what CI runs)
     make sim BENCH=gain CORNER=tt      # one bench at one corner while designing
+    make layout                        # draw qcore: build/gds/qcore.gds and doc/qcore_layout.png
+    make extract                       # Magic's netlist of qcore with each transistor's fingers merged
+    make mismatch                      # 200 threshold samples at slow_cold and one preamp 1 pair alone
+    make crossings                     # each block's shortest bench at the crossings of the ranges
+    make demo                          # the channel at typical on ten jots, DOUT against the expected bits
 
-`make demo` prints each conversion and writes the waveforms to `build/demo.png`. CI runs `.ci/run`,
-which installs the Python packages in `requirements.txt`, runs `make test` and prints
-`signoff/pending`.
-
+CI runs `.ci/run`, which installs what the checks use, runs `make test` and prints `signoff/pending`.
 The project needs `signoff`, the sign-off command installed on the design machines, together with
-ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict,
-and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending` with its reason.
+ngspice 45, KLayout, Magic, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of
+`signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed stands in `signoff/pending` with its reason.
+
+There are two configurations. `signoff/enaquil.toml` holds the channel's rows at the locked corners;
+every bench that contains qcore simulates its extracted netlist, and the rest is schematic.
+`signoff/qcore.toml` signs off the drawn core alone (DRC, LVS, extraction and a row of right decisions
+at 0.3 mV of each sign at the core input, at tt, slow_cold and fast_hot), with the layout fault
+`load_segment_bypassed`. The configurations in `sweeps/` serve the make targets above and are not run
+by CI.
 
 ## Blocks
 
 | Block | File | Contents |
 | --- | --- | --- |
 | ctia_ota | `cells/ctia_ota.sp` | single-ended folded cascode, PMOS input pair, regulated NMOS cascodes |
-| ctia | `cells/ctia.sp` | OTA, Cs, Cinj and Cf from one 100 fF cap_cmim unit, reset switch with half-size dummy, NMOS mode switches at the summing node with park switches that hold the idle plate at VREF, NMOS plate switches |
+| ctia | `cells/ctia.sp` | OTA, Cs, Cinj and Cf from one 100 fF cap_cmim unit, reset switch with half-size dummy, NMOS mode switches at the summing node with park switches that hold the idle plate at VREF, NMOS plate switches, the OTA's positive input held on Cs + Cf from CLR, switch gate level on a local copy of VREF |
 | cds_bank | `cells/cds_bank.sp` | two pairs of 1.2 pF hold capacitors with sample and read switches |
 | preamp1 | `cells/preamp1.sp` | PMOS pair in weak inversion on rppd loads, A1 about 6 |
 | preamp2 | `cells/preamp2.sp` | PMOS main pair and equal threshold pair on shared rppd loads |
 | strongarm | `cells/strongarm.sp` | StrongARM latch with PMOS inputs |
-| qcore | `cells/qcore.sp` | preamp1, preamp2 and strongarm, the block to be drawn with common-centroid pairs; once drawn, the threshold deck takes its netlist extracted in the same run, with mismatch, and fails without it |
+| qcore | `cells/qcore.sp`, `layout/qcore.py` | preamp1, preamp2 and strongarm, the drawn block |
 | quantizer | `cells/quantizer.sp` | qcore, input clear switches, SR latch, kit flip-flop |
-| bias | `cells/bias.sp` | IBIAS mirrors and cascode levels for the OTA, constant-gm cell with start-up for the preamps |
+| bias | `cells/bias.sp` | IBIAS mirrors and cascode levels for the OTA, constant-gm cell with start-up and cascoded mirrors for the preamps |
 | phases | `cells/phases.sp` | bank decode and switch drivers from kit standard cells |
 | enaquil | `cells/enaquil.sp` | bias and one channel |
 
-Not built yet, and listed in `signoff/pending`: the drawn qcore, the Python model, the test sequencer
-and its flow, and the datasheet. The sequencer will take a level request and a tester-ready handshake,
-discard the conversions that follow a level change, and count a jot's DOUT two periods after the jot,
-because that is when its decision is valid.
+Not built yet, and listed in `signoff/pending`: the Python model, the test sequencer and its flow, and
+the datasheet. The sequencer will take a level request and a tester-ready handshake, discard the
+conversions that follow a level change, and count a jot's DOUT two periods after the jot, because that
+is when its decision is valid.
 
 The threshold referred to the CTIA input is
 
@@ -109,44 +92,51 @@ The threshold referred to the CTIA input is
 
 with alpha = Ch / (Ch + Cq) the charge sharing of the hold capacitor onto the quantizer input, A1 the
 gain of preamp 1 and G = 10. The preamps run on a constant-gm current whose rppd resistor is drawn
-like their loads, so A1 is a resistor ratio and one pin setting holds over the corners. The benches
-use VTHP - VTHN = 5.43 mV at a common mode of 0.30 V, VREF = 0.33 V and IBIAS = 5 uA.
+like their loads, so A1 is a resistor ratio, and the bias mirrors are cascoded, so it does not follow
+the supply. The benches use VTHP - VTHN = 6.16 mV at a common mode of 0.30 V, VREF = 0.33 V and
+IBIAS = 5 uA. At that one setting the threshold stays within 170 uV +/- 10 % on the extracted core at
+every corner and at both ends of the supply range.
+
+The OTA's input device on the summing node leaks tens of picoamperes through its thin gate oxide at
+fast_hot, and Cf integrates that between the two CDS samples. We cancel it rather than shrink the
+device (which would cost noise): the OTA's positive input holds VREF on a capacitor of Cs + Cf,
+connected to the pin only while CLR is high, so its own gate current moves it just enough for the loop
+to undo the summing node's drift. The switch opens inside RST, so its charge settles in the reset loop
+and is common to both samples.
 
 ## Benches
 
-Every bench is a plain ngspice deck in `benches/` except `threshold`, which is a Python command bench
-(`enaquil/threshold.py`) that runs two interleaved searches, one per bank, on the CTIA, both banks and
-the quantizer. It probes 0 and 340 uV first, takes in_window from those probes, and then bisects inside
-the bracket that they give, out to -340 and +680 uV. A search that can't bracket prints no threshold.
-The convert bench's jot pattern comes from `enaquil/pattern.py`, which writes
-`benches/convert_jot.inc`; `enaquil/convert_check.py` reads DOUT in the middle of each window.
+Every bench is a plain ngspice deck in `benches/` except `threshold`, a Python command bench
+(`enaquil/threshold.py`, `enaquil/search.py`) on the CTIA, both banks and the quantizer. It drives one
+ngspice session in pipe mode per run and pauses at every DOUT read, so the search sets each bank's next
+jot from the decisions it has already seen. Each bank first gets probes at 0 and 340 uV, which give
+in_window, then a probe at the threshold estimated from preamp 2's output just before each STROBE, and
+then steps outwards and bisects until it has a bracket of 5.3 uV or less whose ends decided 0 and 1.
+A search that can't bracket between -340 and +680 uV prints no threshold. The deck takes qcore from the
+netlist that signoff extracts in the same run and exits non-zero where that core is missing or carries
+no wiring capacitance. It runs at reltol 1e-3 except from 775 to 900 ns of each period, around the
+decision, and repeats a run that stops early at the project's settings.
 
-The CPU time of each bench in the same run, as the sum of its runs' wall times, which equal their
-CPU times because each run is one single-threaded ngspice job and eight ran at a time on eight cores:
+The convert bench's jot pattern comes from `enaquil/pattern.py`, which writes `benches/convert_jot.inc`;
+`enaquil/convert_check.py` reads DOUT in the middle of each window and writes each jot's CDS result
+(Chs - Chr at the CTIA input) to `cds.txt` in the run folder. The whole-channel decks (convert, power,
+powerup) run the trapezoidal rule with a step ceiling of 10 ns. The settings and what they were
+checked against are in `doc/design_notes.md`.
 
-| Bench | Runs | CPU (s) | Longest run (s) |
-| --- | --- | --- | --- |
-| convert | 7 | 7831 | 1218 |
-| threshold | 64 | 7568 | 154 |
-| powerup | 4 | 595 | 154 |
-| power | 1 | 173 | 173 |
-| settle | 4 | 103 | 27 |
-| residue | 4 | 65 | 17 |
-| startup | 8 | 64 | 13 |
-| gain | 4 | 44 | 12 |
-| stability | 4 | 17 | 6 |
-| noise | 4 | 10 | 3 |
+@@CPU@@
 
-The two faults rerun the threshold bench at each corner (129 s of wall time). The whole CI run took
-48 minutes of wall time and 281 minutes of CPU on eight cores (47 and 268 in the second run), so it misses the aim of 25 minutes,
-and on two cores it would take about 140 minutes. The convert bench runs at about 10 s of CPU per
-simulated microsecond and the threshold bench at about 5 s.
+## Mismatch and crossings
+
+@@SWEEPS@@
 
 ## Documents
 
-- `doc/design_review.rst`: the review of the plan, each finding with its fix and the run that covers it.
-- `doc/design_notes.md`: the design failures met on the way, each with its cause and fix.
+- `doc/design_review.rst`: the reviews of the plan and of the first cut, each finding with its fix and
+  the run that covers it.
+- `doc/design_notes.md`: the design failures met on the way, each with its cause and fix, and the
+  simulation settings with their before and after CPU times.
 - `doc/attempts/`: the recorded attempts at rows that were missed.
+- `doc/crossings.md`: each block's shortest bench at the crossings of the ranges.
 
 The design follows the single-bit quanta image sensor readout with a CTIA ahead of the 1-bit quantizer
 (Section 3, the readout chain, the CDS block and the 1-bit quantizer; Section 4, the common-mode

@@ -97,6 +97,12 @@ Failures met while building the channel, each with its cause and the fix that we
   now move by 3.2 % from 1.08 to 1.32 V. The mirror had been running about 20 % above its ratio at
   its high Vds, so Rb went from 35 to 28 kohm to keep 2.5 uA per preamp unit.
 
+- **Mode switch at 1059 ohm at the slow-transistor, fast-passive crossing** (85 C, 1.08 V), against
+  1 kohm. The switch gate's overdrive is a bias current through an rppd, so fast resistors shrink it
+  while slow transistors need it most. Fix: 6 um switches in place of 5 um (844 ohm there, 722 ohm at
+  worst over the locked corners). The zero-electron result at fast_hot moved from -5.3 to -6.7 uV with
+  the larger gate.
+
 ## Noise bench
 
 - **alpha read 0.74 at slow_cold.** With bank B open for the Cq measure, the floating inputs went
@@ -192,32 +198,36 @@ Every deck ran at `method=gear reltol=1e-4`, and the whole-channel decks at `tra
 step at 1 ns. Each looser setting was run beside the tight one on the same tree, and kept only where
 each jot's CDS result (Chs - Chr, referred to the CTIA input) stayed within 3 uV and each figure within
 its tolerance. The CDS results come from the convert bench's `cds.txt` (written by
-`enaquil/convert_check.py`), compared jot by jot. CPU seconds are per run, measured with up to eight
-runs at once on eight cores.
+`enaquil/convert_check.py`), compared jot by jot. CPU seconds are per run, with four to eight runs at
+once on eight cores, which slows each run by up to half against a run alone.
 
-| Bench, corner | Setting | CPU (s) | Largest change |
+| Bench, corner | Setting | CPU (s) | Largest change against the tight run |
 | --- | --- | --- | --- |
-| convert, tt | gear, reltol 1e-4, 1 ns ceiling (before) | 1197 | |
-| convert, tt | trap, reltol 1e-4, 10 ns ceiling (kept) | 435 | 0.41 uV per jot |
-| convert, slow_cold | gear, reltol 1e-4, 1 ns ceiling (before) | 1139 | |
-| convert, slow_cold | trap, reltol 1e-4, 10 ns ceiling (kept) | 422 | 0.26 uV per jot |
-| convert, tt / slow_cold | gear, reltol 1e-4, 10 ns ceiling | 639 / 638 | 0.51 / 0.71 uV |
-| convert, tt / slow_cold | gear, reltol 3e-4, 10 ns ceiling | 591 / 572 | 0.54 / 0.81 uV |
-| convert, tt | gear, reltol 1e-4, 10 ns ceiling, KLU | 584 | 0.52 uV |
-| convert | reltol 1e-3 (gear or trap, 10 or 20 ns) | | stopped with a step too small at power-up or at STROBE at some corners |
-| convert | gear or trap, reltol 1e-4, 20 ns ceiling | | stopped at STROBE at tt |
-| convert, tt | reltol 1e-3 outside 760 to 920 ns of each period | 819 to 1137 | slower; trap stopped at fast_hot |
-| power, tt / slow_cold | before / kept | 232 / 117, 233 / 109 | power within 0.01 %, same decisions |
-| powerup, tt / slow_cold | before / kept | 199 / 94, 200 / 93 | same decisions |
+| convert, tt / slow_cold | gear, reltol 1e-4, 1 ns ceiling (before) | 1313 / 1325 | |
+| convert, tt / slow_cold | trapezoidal with xmu=0.4, reltol 1e-4, 10 ns ceiling (kept) | 686 / 629 | 0.26 / 0.24 uV per jot |
+| convert, slow_hot / fast_hot / slow_cold at 1.0 V | kept | 629 / 725 / 617 | 100 of 100 at each |
+| power, tt / slow_cold | before, then pure trapezoidal, 10 ns | 232 / 117, 233 / 109 | power within 0.01 %, same decisions |
+| powerup, tt / slow_cold | before, then pure trapezoidal, 10 ns | 199 / 94, 200 / 93 | same decisions |
 | threshold, nominal | seven transients of bisection (before) | 99 to 150 | |
-| threshold, nominal | one adaptive ngspice session, fast setting (kept) | 15 to 26 | within 3 uV of the reference setting |
+| threshold, nominal | one adaptive ngspice session (kept) | 15 to 26 | within 3 uV of the reference setting |
 
-The convert bench kept the trapezoidal rule at 10 ns, the fastest setting that matched. It also ran
-through at slow_hot, fast_hot and slow_cold at 1.0 V with the drawn core (736, 824 and 730 s, four runs
-at once), but the first sign-off run with it stopped at slow_cold, at STROBE of period 83, with the step
-control in trouble at the CLR pin. Each timing pin was a node behind 200 ohm with a few femtofarads,
-a mode of a few picoseconds that the trapezoidal rule does not damp at 10 ns steps. The timing bus now
-has 500 fF of line at each pin, about a row of channels long, and the four corners then ran through
-(590 to 698 s, eight runs at once). The power and power-up benches take the same setting. The threshold runs are
-schematic figures; on the extracted core a nominal run costs 33 to 38 s and a mismatch sample 36 s on
-average. The CI figures of every bench are in the README.
+Settings that were tried on the convert bench of an earlier tree (schematic core, no timing bus
+capacitance) and dropped:
+
+| Setting | CPU at tt (s) | Result |
+| --- | --- | --- |
+| gear, reltol 1e-4, 10 ns ceiling | 639 | within 0.51 uV, no faster than the trapezoidal rule |
+| gear, reltol 3e-4, 10 ns ceiling | 591 | within 0.54 uV |
+| gear, reltol 1e-4, 10 ns ceiling, KLU | 584 | within 0.52 uV |
+| pure trapezoidal, reltol 1e-4, 10 ns ceiling | 435 | within 0.41 uV, but see below |
+| reltol 1e-3, gear or trapezoidal, 10 or 20 ns | | stopped with a step too small at power-up or at STROBE at some corners |
+| gear or trapezoidal, reltol 1e-4, 20 ns ceiling | | stopped at STROBE at tt |
+| reltol 1e-3 outside 760 to 920 ns of each period | 819 to 1137 | slower, and stopped at fast_hot with the trapezoidal rule |
+
+The pure trapezoidal rule was the fastest, but with the drawn core it stopped at STROBE in one convert
+run of five and in two power runs of the crossings, with the step control in trouble at a logic pin.
+Each pin is a node behind 200 ohm with little capacitance, a mode of picoseconds that the pure rule does
+not damp at 10 ns steps. xmu=0.4 mixes in enough backward Euler to damp it, and the failing power runs
+then ran through. The timing bus also got 500 fF of line at each pin, about a row of channels long.
+The threshold runs in the table are schematic figures; on the extracted core a nominal run costs 33 to
+38 s and a mismatch sample 36 s on average. The CI figures of every bench are in the README.

@@ -37,7 +37,16 @@ ring. Each preamp's two loads lie side by side in the same orientation, four equ
 ptap guard rings surround each preamp, the StrongARM and the block, and every port and the inner nets
 pre1p, pre1n, pre2p and pre2n are labelled on metal in the top cell.
 
-@@LAYOUT@@
+| Figure | Value |
+| --- | --- |
+| Size | 371.3 x 30.9 um, 11457 um2 |
+| Devices (schematic, extracted) | 38 after LVS merges parallel devices; 136 transistor fingers and 16 resistor segments as drawn |
+| Wiring capacitance | 578 fF in all; 46.6 fF on each of INP and INN, 31 fF of it to the pair's own well |
+| DRC, LVS | no violation in the kit's deck; the extracted netlist matches the schematic |
+
+The figures come from `signoff run signoff/qcore.toml` (DRC, LVS, extraction) on the drawing of commit
+f502b6e, which the later commits leave unchanged; the capacitance of each input is the sum of the
+extracted capacitors on that net.
 
 The StrongARM is the most sensitive part of the drawing: 0.1 fF more on OUTP or on its internal node p
 moves its decision point by 100 to 200 uV at the core input, so those nodes are balanced to about 10 aF.
@@ -127,7 +136,21 @@ checked against are in `doc/design_notes.md`.
 
 ## Mismatch and crossings
 
-@@SWEEPS@@
+`make mismatch` ran on the circuits of commit 05236a5, with the extracted core and fixed seeds:
+
+| Run | Samples | Result | Against |
+| --- | --- | --- | --- |
+| Threshold at slow_cold, CTIA input | 200 | sigma 49.8 uV, mean 161.5 uV, all 200 within 0 to 340 uV (20.5 to 278.5 uV) | the plan's 65 uV; the specification's 80 uV and, for the stretch row, 50 uV |
+| One preamp 1 pair alone (two halves of 64 um x 1 um a side), tt | 200 | offset sigma 316 uV | 275 uV from the kit's 2.2 mV um per device |
+
+The mean is that of the 200 thresholds that the same run printed. The pair's spread is 15 % above what
+the per-device coefficient alone gives, which puts the whole device mismatch of the kit (threshold,
+length and current factor together) at about 2.5 mV um for this size. One threshold sample of the 200
+stopped at reltol 1e-3 and was measured by the bench's repeat at the reference settings.
+
+`make crossings` took each block's shortest bench to the six crossings of supply, temperature and
+process that the locked corners leave out. Every row was met there after the mode switches were widened;
+`doc/crossings.md` has the table.
 
 ## Documents
 

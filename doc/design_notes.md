@@ -150,6 +150,10 @@ Failures met while building the channel, each with its cause and the fix that we
   use those periods.
 - **A note that contained " = " voided a run**, because signoff reads such a line as a figure. Notes go
   to stderr with "=" removed.
+- **A sample whose fast run stopped and whose reference run measured was still voided.** One sample of
+  two hundred stopped with a step too small at STROBE at reltol 1e-3, and the repeat at the reference
+  settings found its threshold, but the note about the first run quoted ngspice's error, and signoff
+  voids a run whose output carries one. Fix: the note names the fast run's log instead of quoting it.
 - **No operating point in one mismatch sample of thirty** at slow_cold on the extracted core: gmin and
   source stepping stopped on a singular matrix at a node between two resistor segments of preamp 1's
   load, and the transient fallback failed too. Fix: the deck adds 1 pA/V from every node to ground,
@@ -206,8 +210,9 @@ once on eight cores, which slows each run by up to half against a run alone.
 | convert, tt / slow_cold | gear, reltol 1e-4, 1 ns ceiling (before) | 1313 / 1325 | |
 | convert, tt / slow_cold | trapezoidal with xmu=0.4, reltol 1e-4, 10 ns ceiling (kept) | 686 / 629 | 0.26 / 0.24 uV per jot |
 | convert, slow_hot / fast_hot / slow_cold at 1.0 V | kept | 629 / 725 / 617 | 100 of 100 at each |
-| power, tt / slow_cold | before, then pure trapezoidal, 10 ns | 232 / 117, 233 / 109 | power within 0.01 %, same decisions |
-| powerup, tt / slow_cold | before, then pure trapezoidal, 10 ns | 199 / 94, 200 / 93 | same decisions |
+| power, tt / slow_cold | before | 195 / 200 | |
+| power, tt / slow_cold | kept | 114 / 108 | power within 0.01 %, VREF current 0.14 against 0.11 nA and 0.60 against 0.57 nA, same decisions |
+| powerup, tt / slow_cold | before / kept | 173 / 88, 180 / 93 | same decisions |
 | threshold, nominal | seven transients of bisection (before) | 99 to 150 | |
 | threshold, nominal | one adaptive ngspice session (kept) | 15 to 26 | within 3 uV of the reference setting |
 

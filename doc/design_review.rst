@@ -8,7 +8,8 @@ reading alone, gave the two cases of the second table, and a review of the
 first cut and of the plan's additions gave findings 15 to 18 in the last one.
 Status words: *covered* means the named run exists and is part of ``make
 test`` or is a make target whose result the README records; *pending* means
-it stands in ``signoff/pending`` with its reason. The figures in the status
+it stands in ``signoff/pending`` with its reason and, where the run exists,
+its figure. The figures in the status
 column come from the full sign-off run recorded in the README, where the
 threshold rows and every bench that contains the quantizer core simulate its
 extracted netlist.
@@ -31,7 +32,7 @@ extracted netlist.
        loop and settles. Half-size dummy on the reset switch.
      - Own row ``cds_residue`` (at most 3 uV) from bench ``residue``.
        ``model_agreement`` waits for the model.
-     - covered: residue 0.01 to 1.2 uV at the four corners; model_agreement pending
+     - covered: residue 0.01 to 1.06 uV at the four corners; model_agreement pending
    * - 2
      - A transmission gate in the jot path sat in its dead band at slow_cold,
        so a 1 e- step after a 2 e- step read 0 and settling missed.
@@ -42,7 +43,7 @@ extracted netlist.
      - ``convert`` at every corner with every 2-then-1, 2-then-0 and 0-then-2
        pair and reset levels moving by up to 150 mV; own row ``mode_switch``
        (at most 1 kohm); ``settle`` and ``noise``.
-     - covered: convert 100 of 100 at the four corners; mode switch 737 to 903 ohm
+     - covered: convert 100 of 100 at the four corners and at 1.0 V; mode switch 591 to 722 ohm, 844 ohm at worst over the crossings
    * - 3
      - The reset loop ran at unity feedback with a light output and had 42 to
        57 degrees at slow_cold.
@@ -78,7 +79,7 @@ extracted netlist.
        with start-up; one fixed pin setting.
      - Own row ``threshold_nominal`` (170 uV +/- 10 % at every corner);
        ``startup_time`` and ``startup_level`` at ramps of 1 and 100 us.
-     - covered: 156.4 to 183.5 uV at the four corners and both supply ends, extracted core; start-up met
+     - covered: 156.6 to 184.6 uV at the four corners and both supply ends, extracted core; start-up met
    * - 6
      - The spread budget used the per-device coefficient as a pair's and left
        out Miller capacitance, so 80 uV held only by the seed.
@@ -87,7 +88,7 @@ extracted netlist.
      - ``make mismatch``: 200 threshold samples at slow_cold on the extracted
        core against the plan's 65 uV, and 200 samples of one preamp 1 pair
        alone against the kit's per-device coefficient.
-     - covered: see the README's mismatch section for the figures
+     - covered: sigma 49.8 uV over 200 samples at slow_cold on the extracted core; one pair 316 uV, against 275 uV from the per-device coefficient
    * - 7
      - Finite A0, the capacitor perimeter term and reset-switch leakage across
        Cf together cost over 3 % of gain at fast_hot.
@@ -97,7 +98,7 @@ extracted netlist.
      - ``gain`` at every corner; own rows ``open_loop_gain`` (from
        ``stability``) and ``droop`` (at most 0.1 % over 400 ns at fast_hot,
        from ``settle``).
-     - covered: gain 9.94 to 9.96, A0 68 to 72 dB, droop 0.001 % at fast_hot
+     - covered: gain 9.93 to 9.96, A0 68 to 72 dB, droop 0.001 % at fast_hot
    * - 8
      - PMOS input pairs at 0.40 V had no headroom at 1.08 V, slow and cold.
      - high
@@ -105,7 +106,7 @@ extracted netlist.
        source-tied wells.
      - ``stability`` and ``quantizer`` print the margins at every corner;
        ``convert_1v0`` at slow_cold.
-     - covered: smallest OTA margin 26 to 48 mV; convert_1v0 100 of 100 at slow_cold
+     - covered: smallest OTA margin 22 to 50 mV over the corners (0.2 mV at the fast-transistor, slow-passive crossing, see ``doc/crossings.md``); convert_1v0 100 of 100 at slow_cold
    * - 9
      - The threshold bench outgrew the CI time.
      - high
@@ -119,7 +120,7 @@ extracted netlist.
      - high
      - Ch = 1.2 pF, OTA at 80 uW, every term in the table.
      - ``noise`` at every corner at 85 C, with each kT/C term printed.
-     - covered: 70.6 to 76.2 uV
+     - covered: 70.6 to 76.4 uV
    * - 11
      - OTA gate leakage integrated on Cf shifted the threshold by up to
        237 uV at fast_hot.
@@ -130,8 +131,8 @@ extracted netlist.
        ``cds_residue``, whose bench prints the zero-electron result;
        ``model_agreement`` waits for the model.
      - covered: the OTA's positive input now holds VREF on Cs + Cf, so its
-       gate leakage cancels the summing node's; zero-electron result -7.0
-       to -2.3 uV over the corners; model_agreement pending
+       gate leakage cancels the summing node's; zero-electron result -6.7
+       to -2.8 uV over the corners; model_agreement pending
    * - 12
      - Power-up left the hold capacitors far from VREF, an INJ edge
        mid-period corrupted two conversions, and a floating idle plate leaked.
@@ -213,7 +214,7 @@ extracted netlist.
        session per threshold sample; own rows on the shortest deck.
      - CPU of each bench in the README; the settings table in
        ``doc/design_notes.md``.
-     - covered: see the README's CPU table
+     - pending: 125.6 CPU minutes and a longest run of 730 s in the last CI run, against 100 minutes and 10 minutes; listed in ``signoff/pending``
    * - 16
      - The noise estimate left out the quantizer's noise and typed alpha and
        Cq in as constants.
@@ -221,7 +222,7 @@ extracted netlist.
      - Preamp and StrongARM noise referred through gains measured in the same
        run; alpha and Cq measured in the same run.
      - ``noise`` at every corner at 85 C.
-     - covered: 70.6 to 76.2 uV, quantizer terms 12.6 to 14.2 uV
+     - covered: 70.6 to 76.4 uV, quantizer terms 12.9 to 14.4 uV
    * - 17
      - The switch gate level drew 2 uA per channel from VREF.
      - high
@@ -229,7 +230,7 @@ extracted netlist.
        follower; VREF sees gates only.
      - Own row ``vref_current`` (at most 10 nA per channel, every corner,
        whole-channel transient).
-     - covered: 0.12 to 1.6 nA
+     - covered: 0.14 to 1.78 nA
    * - 18
      - The nominal threshold held with 3.7 uV to spare and moved by about
        10 % with the supply.
@@ -239,4 +240,4 @@ extracted netlist.
        centred on the extracted core.
      - Own row ``threshold_nominal`` on the extracted qcore at every corner
        and at 1.08 and 1.32 V.
-     - covered: 156.4 to 183.5 uV over the eight points
+     - covered: 156.6 to 184.6 uV over the eight points, and within the row at the six crossings

@@ -21,7 +21,54 @@ IBIAS --[bias: OTA mirrors, constant-gm cell with cascoded mirrors for pre1 and 
 
 ## Results
 
-@@RESULTS@@
+All figures below come from the CI run of commit 340f3a1 in a fresh clone (`.ci/run`, 2026-12-21),
+which ended with SIGNOFF OPEN for `signoff/enaquil.toml` (20 of 26 rows passed, the six open ones being
+the model, sequencer and flow rows of parts not built yet) and SIGNOFF PASS for `signoff/qcore.toml`.
+"Extracted" means that the bench simulates qcore from its extracted netlist with the rest as
+schematic; "schematic" benches contain no qcore. Worst is the worst corner of the four locked ones
+(tt, slow_cold, slow_hot, fast_hot) unless the row names fewer.
+
+| Row | Limit | Worst | Where | Range | Netlist |
+| --- | --- | --- | --- | --- | --- |
+| Correct conversions, 100 jots of 0, 1 and 2 e-, typical | 100 of 100 | 100 | tt | | extracted |
+| Correct conversions, every corner | 100 of 100 | 100 | all | 100 to 100 | extracted |
+| Correct conversions at 1.0 V (stretch) | 100 of 100 | 100 | slow_cold, 1.0 V | | extracted |
+| Threshold sigma at the CTIA input, 30 mismatch samples | at most 80 uV | 51.1 uV | slow_cold | | extracted |
+| Threshold sigma (stretch) | at most 50 uV | 51.1 uV, missed | slow_cold | | extracted |
+| Share of samples with threshold in 0 to 340 uV | at least 0.9 | 1 | slow_cold, slow_hot | | extracted |
+| Gain through the test-mode injection | 9.7 to 10.3 | 9.933 | fast_hot | 9.933 to 9.961 | schematic |
+| CTIA settling error 450 ns after the step | at most 0.5 % | 0.118 % | slow_hot | 0.017 to 0.118 % | schematic |
+| Phase margin, worst of reset, amplifying and test loops | at least 55 deg | 64.8 deg | fast_hot | 64.8 to 81.9 deg | schematic |
+| Input-referred noise at 85 C, .noise plus kT/C estimate | at most 85 uV | 76.4 uV | fast_hot | 70.6 to 76.4 uV | extracted |
+| Average power at 1 MS/s | at most 180 uW | 152.7 uW | tt | | extracted |
+| Preamp bias settling after a supply ramp of 1 or 100 us | at most 5 us | 0 us | all | | schematic |
+| Preamp bias after a ramp against the cell started on | 0.98 to 1.02 | 1.00 | all | | schematic |
+| Nominal threshold at one pin setting, 1.08 and 1.32 V (own row) | 153 to 187 uV | 184.6 uV | fast_hot, 1.08 V | 156.6 to 184.6 uV | extracted |
+| Threshold search bracketed in both banks (own row) | 1 | 1 | all | | extracted |
+| CDS residue with SHR 200 ns longer (own row) | at most 3 uV | 1.06 uV | fast_hot | 0.01 to 1.06 uV | schematic |
+| Wrong conversions after power-up and flush (own row) | 0 | 0 | all | | extracted |
+| OTA DC gain with the output at VREF (own row) | at least 56 dB | 68.3 dB | slow_hot | 68.3 to 72.2 dB | schematic |
+| Summing-node mode switch on-resistance (own row) | at most 1 kohm | 722 ohm | slow_hot | 591 to 722 ohm | schematic |
+| CTIA droop over 400 ns after a 50 mV step (own row) | at most 0.1 % | 0.0012 % | fast_hot | | schematic |
+| Average VREF current per channel, normal mode (own row) | at most 10 nA | 1.78 nA | fast_hot | 0.14 to 1.78 nA | extracted |
+| Conversions with the injection pins at 0.20 and 0.35 V (own row) | 10 of 10 | 10 | fast_hot | | extracted |
+
+The model agreement, the sequencer's bench and reset test, and its flow are not measured, because those
+parts are not built. The noise figure is an estimate from `.noise` weighted by the CDS transfer, plus
+kT/C terms and the quantizer's noise referred through the gains measured in the same run, since ngspice
+has no periodic noise analysis; the StrongARM's share is an estimate for a clocked circuit. The jot's
+10 kohm source is noiseless in the noise bench, because its noise belongs to the jot. All three planted
+faults were caught in the same run: `threshold_pins_crossed` and `dout_stuck_high` on the channel, and
+`load_segment_bypassed` on qcore, whose decision row it fails. The six crossings of the
+ranges and the 200-sample mismatch run are below.
+
+![The channel at tt on ten jots](doc/channel_tt.png)
+
+The plot above is written by `make demo` (`enaquil/demo.py`), which runs the power bench at tt with
+the extracted core: ten jots of 1, 0, 2, 0, 1, 2, 2, 0, 1 and 0 electrons after four flush periods. It
+shows the jot, the CTIA output, the read bank's step at the quantizer input (about 2 mV per electron
+after charge sharing) and DOUT, which follows each jot two periods later. It was made from the circuits
+of commit 05236a5, which commit 340f3a1 leaves unchanged.
 
 ## The drawn quantizer core
 
@@ -41,12 +88,11 @@ pre1p, pre1n, pre2p and pre2n are labelled on metal in the top cell.
 | --- | --- |
 | Size | 371.3 x 30.9 um, 11457 um2 |
 | Devices (schematic, extracted) | 38 after LVS merges parallel devices; 136 transistor fingers and 16 resistor segments as drawn |
-| Wiring capacitance | 578 fF in all; 46.6 fF on each of INP and INN, 31 fF of it to the pair's own well |
+| Wiring capacitance | 578 fF in all; 46.6 fF on INP and 46.5 fF on INN, 31 fF of each to preamp 1's tail and well |
 | DRC, LVS | no violation in the kit's deck; the extracted netlist matches the schematic |
 
-The figures come from `signoff run signoff/qcore.toml` (DRC, LVS, extraction) on the drawing of commit
-f502b6e, which the later commits leave unchanged; the capacitance of each input is the sum of the
-extracted capacitors on that net.
+The figures come from the same CI run, through qcore's own configuration (DRC, LVS and extraction);
+the capacitance of each input is the sum of the capacitors on that net in the run's extraction.
 
 The StrongARM is the most sensitive part of the drawing: 0.1 fF more on OUTP or on its internal node p
 moves its decision point by 100 to 200 uV at the core input, so those nodes are balanced to about 10 aF.
@@ -124,15 +170,38 @@ then steps outwards and bisects until it has a bracket of 5.3 uV or less whose e
 A search that can't bracket between -340 and +680 uV prints no threshold. The deck takes qcore from the
 netlist that signoff extracts in the same run and exits non-zero where that core is missing or carries
 no wiring capacitance. It runs at reltol 1e-3 except from 775 to 900 ns of each period, around the
-decision, and repeats a run that stops early at the project's settings.
+decision, repeats a run that stops early at the project's settings, and adds 1 pA/V from every node to
+ground, with which its operating point converges in every mismatch sample.
 
 The convert bench's jot pattern comes from `enaquil/pattern.py`, which writes `benches/convert_jot.inc`;
 `enaquil/convert_check.py` reads DOUT in the middle of each window and writes each jot's CDS result
 (Chs - Chr at the CTIA input) to `cds.txt` in the run folder. The whole-channel decks (convert, power,
-powerup) run the trapezoidal rule with a step ceiling of 10 ns. The settings and what they were
+powerup) run the trapezoidal rule, damped with xmu=0.4, with a step ceiling of 10 ns. The settings and what they were
 checked against are in `doc/design_notes.md`.
 
-@@CPU@@
+The CPU time of each bench in the same CI run, as the sum of its runs' wall times, which equal their
+CPU times because each run is one single-threaded ngspice job and at most eight ran at a time on eight
+cores:
+
+| Bench | Runs | CPU (s) | Longest run (s) |
+| --- | --- | --- | --- |
+| convert | 5 | 3225 | 730 |
+| threshold | 68 | 2378 | 54 |
+| power | 6 | 641 | 119 |
+| powerup | 4 | 339 | 90 |
+| settle | 4 | 110 | 29 |
+| residue | 4 | 69 | 19 |
+| startup | 8 | 63 | 15 |
+| gain | 4 | 54 | 14 |
+| noise | 4 | 33 | 11 |
+| stability | 4 | 14 | 5 |
+| qcore (its own configuration) | 3 | 87 | 30 |
+| the three faults | | 486 | |
+
+The whole CI run took 18.7 minutes of wall time and 125.6 minutes of CPU (user time of the run), against
+an aim of 100, which comes to about 65 minutes on two cores. The first cut's run took 281 CPU minutes. The convert
+bench is the largest, and its longest run (fast_hot, 730 s with eight runs at once) is over the aim of
+10 minutes a run. This stands in `signoff/pending`.
 
 ## Mismatch and crossings
 

@@ -96,7 +96,6 @@ Failures met while building the channel, each with its cause and the fix that we
   branch sets a cascode level, and cascodes hold every NMOS mirror drain at the diode's Vds. The tails
   now move by 3.2 % from 1.08 to 1.32 V. The mirror had been running about 20 % above its ratio at
   its high Vds, so Rb went from 35 to 28 kohm to keep 2.5 uA per preamp unit.
-
 - **Mode switch at 1059 ohm at the slow-transistor, fast-passive crossing** (85 C, 1.08 V), against
   1 kohm. The switch gate's overdrive is a bias current through an rppd, so fast resistors shrink it
   while slow transistors need it most. Fix: 6 um switches in place of 5 um (844 ohm there, 722 ohm at
@@ -129,11 +128,13 @@ Failures met while building the channel, each with its cause and the fix that we
   CLR is high. The positive input's own gate current then moves it just as much as the summing node's
   moves OUT, so the two cancel in the CDS result. A switch driven by RST instead opened after the reset
   and left its charge to settle in the amplifying loop, which broke the residue row (4.5 uV at
-  slow_hot); opening with CLR, inside RST, settles it in the reset loop. The zero-electron result now
-  runs from -2.3 to -7.0 uV over the corners, and the threshold from 153.6 to 180.3 uV (ratio 1.17).
-- **The pin setting moved from 5.43 to 6.16 mV**, which centres the eight points (four corners at both
-  supply ends) at 156.4 to 183.5 uV on the extracted core, 3.4 uV inside each end. The attempts are
-  recorded in `doc/attempts/threshold_nominal.md`.
+  slow_hot); opening with CLR, inside RST, settles it in the reset loop. The zero-electron result then
+  ran from -2.3 to -7.0 uV over the corners (-2.8 to -6.7 uV with the later, wider mode switches), and
+  the threshold from 153.6 to 180.3 uV (ratio 1.17).
+- **The pin setting moved from 5.43 to 6.16 mV**, which centred the eight points (four corners at both
+  supply ends) at 156.4 to 183.5 uV on the extracted core, 3.4 uV inside each end. With the wider mode
+  switches the last CI run gave 156.6 to 184.6 uV. The attempts are recorded in
+  `doc/attempts/threshold_nominal.md`.
 
 ## Threshold bench
 
@@ -172,7 +173,7 @@ Failures met while building the channel, each with its cause and the fix that we
   model hold capacitors fixed. Fix: the pin setting was centred on the corners (5.43 mV), which meets
   the row with 3.7 uV to spare. See `doc/attempts/threshold_nominal.md`.
 - **Operating points reached only through the transient fallback.** The sign-off run notes this for
-  the gain, settle, stability and residue benches, and the threshold decks' logs show it too. Stability and noise check that OUT, X and VREF
+  the gain, settle, stability and residue benches. Stability and noise check that OUT, X and VREF
   sit where they should before they measure, and the transient benches measure only after the CTIA
   has been reset within the run, but the cause (floating hold nodes and an open reset at t = 0) is
   still to be removed.

@@ -51,3 +51,7 @@ search's resolution of the limit.
 
 The same eight points gave 156.4 uV (slow_cold, 1.32 V) to 183.5 uV (fast_hot, 1.08 V), 3.4 uV inside
 each end of the row. Met.
+
+The mode switches were widened afterwards for a crossing of the ranges, which raised the gate leakage
+a little. The CI run of commit 340f3a1 gave 156.6 to 184.6 uV over the eight points, and the crossings
+(`doc/crossings.md`) 156.6 to 184.6 uV over theirs.

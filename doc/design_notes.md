@@ -236,4 +236,6 @@ Each pin is a node behind 200 ohm with little capacitance, a mode of picoseconds
 not damp at 10 ns steps. xmu=0.4 mixes in enough backward Euler to damp it, and the failing power runs
 then ran through. The timing bus also got 500 fF of line at each pin, about a row of channels long.
 The threshold runs in the table are schematic figures; on the extracted core a nominal run costs 33 to
-38 s and a mismatch sample 36 s on average. The CI figures of every bench are in the README.
+38 s and a mismatch sample 36 s on average. The short benches (gain, settle, residue, stability, noise,
+startup) keep their settings, and together took 343 s of CPU in the CI run of commit 340f3a1 against
+303 s in the first cut's run. The CI figures of every bench are in the README.

@@ -253,21 +253,27 @@ loads1_right = x + 30.0 + 0.43
 guard1 = ring("ptap1", pre1.left - 0.9 - 1.0 - 0.24 - 1.0, -8.7, loads1_right + 1.0, 8.7, 0.8)
 
 # preamp 2: main pair well, both tails in one VDD well, threshold pair well
+
+def preamp2_pair(x, tail, gate_low, drain_low, gate_high, drain_high):
+    """A B B A row of one preamp 2 pair with end dummies, its lines and its well ring."""
+    low = [tail, drain_low] * 3 + [tail]
+    high = [tail, drain_high] * 3 + [tail]
+    row = Row("pmos", x, -4.0, 8.0, 1.0, [
+        (1, tail, -1, [tail] * 2),
+        (6, gate_low, -1, low),
+        (6, gate_high, +1, high),
+        (6, gate_high, +1, high),
+        (6, gate_low, -1, low),
+        (1, tail, -1, [tail] * 2),
+    ])
+    row.lines({"pre2n": LINE, tail: 0.0, "pre2p": -LINE})
+    bars = row.gates()
+    return row, bars, ring("ntap1", row.left - 0.9, -WELL, row.right + 0.9, WELL, 1.0)
+
+
 jog = guard1[2] + 1.2
 x = jog + 1.2 + 0.8 + 1.0 + 0.24 + 1.0 + 0.9 + 1.38
-main = ["tailm", "pre2n"] * 3 + ["tailm"]
-main_cross = ["tailm", "pre2p"] * 3 + ["tailm"]
-pre2 = Row("pmos", x, -4.0, 8.0, 1.0, [
-    (1, "tailm", -1, ["tailm"] * 2),
-    (6, "pre1p", -1, main),
-    (6, "pre1n", +1, main_cross),
-    (6, "pre1n", +1, main_cross),
-    (6, "pre1p", -1, main),
-    (1, "tailm", -1, ["tailm"] * 2),
-])
-pre2.lines({"pre2n": LINE, "tailm": 0.0, "pre2p": -LINE})
-bars2 = pre2.gates()
-well2 = ring("ntap1", pre2.left - 0.9, -WELL, pre2.right + 0.9, WELL, 1.0)
+pre2, bars2, well2 = preamp2_pair(x, "tailm", "pre1p", "pre2n", "pre1n", "pre2p")
 
 x = well2[2] + 0.24 + 2.2 + 0.24 + 1.0 + 0.9
 tail2 = Row("pmos", x, -1.0, 2.0, 2.0, [(6, "VBPRE", -1, ["tailm", "VDD", "tailm", "VDD", "taila", "VDD", "taila"])])
@@ -276,19 +282,7 @@ tail2_bars = tail2.gates()
 well2_tail = ring("ntap1", tail2.left - 0.9, -2.5, tail2.right + 0.9, 2.5, 1.0)
 
 x = well2_tail[2] + 0.24 + 2.2 + 0.24 + 1.0 + 0.9
-aux = ["taila", "pre2p"] * 3 + ["taila"]
-aux_cross = ["taila", "pre2n"] * 3 + ["taila"]
-thr = Row("pmos", x, -4.0, 8.0, 1.0, [
-    (1, "taila", -1, ["taila"] * 2),
-    (6, "THP", -1, aux),
-    (6, "THN", +1, aux_cross),
-    (6, "THN", +1, aux_cross),
-    (6, "THP", -1, aux),
-    (1, "taila", -1, ["taila"] * 2),
-])
-thr.lines({"pre2n": LINE, "taila": 0.0, "pre2p": -LINE})
-bars_thr = thr.gates()
-well_thr = ring("ntap1", thr.left - 0.9, -WELL, thr.right + 0.9, WELL, 1.0)
+thr, bars_thr, well_thr = preamp2_pair(x, "taila", "THP", "pre2p", "THN", "pre2n")
 
 # preamp 2 loads, four 66 um segments each
 x = well_thr[2] + 0.24 + 1.5

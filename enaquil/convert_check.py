@@ -100,12 +100,8 @@ def cds_results(path, jots=None):
     """
     jots = jot_sequence() if jots is None else jots
     times, (reset_a, signal_a, reset_b, signal_b) = read_waveforms(path, 4)
-    results = []
-    for time, bank_a in hold_times(jots):
-        reset, signal = (reset_a, signal_a) if bank_a else (reset_b, signal_b)
-        held = levels_at(times, signal - reset, [time])[0]
-        results.append(1e6 * held / NOMINAL_GAIN)
-    return results
+    held = {True: signal_a - reset_a, False: signal_b - reset_b}
+    return [1e6 * levels_at(times, held[bank_a], [time])[0] / NOMINAL_GAIN for time, bank_a in hold_times(jots)]
 
 
 def cds_summary(results, jots=None):

@@ -1,3 +1,5 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/enaquil.toml
@@ -6,7 +8,7 @@ BENCH ?= convert
 CORNER ?= tt
 CROSSINGS := fast_hot_low,slow_cold_high,slow_fastrc_cold,slow_fastrc_hot,fast_slowrc_cold,fast_slowrc_hot
 
-.PHONY: test unit signoff sim demo pattern layout extract mismatch crossings clean
+.PHONY: test unit signoff sim demo pattern layout extract mismatch crossings dlogh datasheet clean
 
 test: unit signoff
 
@@ -39,6 +41,20 @@ extract: layout
 mismatch: extract
 	signoff sim sweeps/mismatch.toml threshold --corner slow_cold --samples 200 --out build/mismatch/threshold
 	signoff sim sweeps/mismatch.toml pair --corner tt --samples 200 --out build/mismatch/pair
+
+# bit density against exposure at the four corners, with the spread of the last make mismatch run
+dlogh: extract
+	signoff sim $(CONFIG) model --corner tt,slow_cold,slow_hot,fast_hot -j 4 --out build/dlogh/model
+	$(PYTHON) -m enaquil.dlogh build/dlogh/model build/mismatch/threshold doc/dlogh.png | tee build/dlogh/dlogh.txt
+
+# the datasheet's plots: D-log-H, the mismatch histogram, threshold against the pins, waveforms, layout
+PINS := 0,3.08m,6.16m,9.24m,12.32m
+datasheet: dlogh
+	@# The sweep takes the threshold off its own row on purpose, so the verdict of this sim is not used.
+	@# enaquil.datasheet fails where any run of the sweep printed no threshold.
+	signoff sim $(CONFIG) threshold --corner tt,slow_cold,fast_hot --samples 0 --at vthdiff_pin=$(PINS) -j 6 --out build/datasheet/pins || true
+	$(PYTHON) -m enaquil.datasheet build/mismatch/threshold build/datasheet/pins build/dlogh/model doc | tee build/datasheet/datasheet.txt
+	$(PYTHON) -m enaquil.demo doc/channel_tt.png
 
 # each block's shortest bench at the crossings of the ranges
 crossings: extract

@@ -85,6 +85,9 @@ if pre1_level < 0.1 or pre1_level > 0.6 or pre2_level < 0.1 or pre2_level > 0.6
   quit 1
 end
 
+let pin_mv = 1000 * (v(vthp) - v(vthn))
+echo "pin_mv = $&pin_mv"
+
 * CTIA gain, preamp gains and the input capacitance with bank B on the inputs
 ac lin 1 100k 100k
 let omega = 2 * pi * 100k
@@ -118,6 +121,27 @@ set gain_value = $&gain
 set a1_value = $&a1
 set a2_value = $&a2
 set c_read_value = $&c_read
+
+* aux pair against the main pair of preamp 2, driven from the threshold pins,
+* whose setting subtracts from the signal
+alter vdrive_p acmag = 0
+alter vdrive_n acmag = 0
+alter vthp_src acmag = 0.5
+alter vthn_src acmag = 0.5
+alter vthn_src acphase = 180
+ac lin 1 100k 100k
+let a_aux = 0
+let a_aux = real((v(xcore.pre2p) - v(xcore.pre2n)) / (v(vthp) - v(vthn)))
+let gm_ratio = -a_aux / $a2_value
+echo "gm_ratio = $&gm_ratio"
+if gm_ratio < 0.5 or gm_ratio > 2
+  echo "noise: aux pair gain out of range"
+  quit 1
+end
+alter vthp_src acmag = 0
+alter vthn_src acmag = 0
+alter vdrive_p acmag = 0.5
+alter vdrive_n acmag = 0.5
 
 * kT from the thermometer, onoise^2 = 4 kT 500
 noise v(probe) vprobe dec 5 1k 10k

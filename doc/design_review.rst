@@ -31,8 +31,9 @@ extracted netlist.
      - SHR closes with RST and opens 300 ns after it, so Chr loads the reset
        loop and settles. Half-size dummy on the reset switch.
      - Own row ``cds_residue`` (at most 3 uV) from bench ``residue``.
-       ``model_agreement`` waits for the model.
-     - covered: residue 0.01 to 1.06 uV at the four corners; model_agreement pending
+       ``model_agreement`` from bench ``model`` at every corner.
+     - covered: residue 0.01 to 1.06 uV at the four corners; model against
+       transistors 0.3 to 5.2 uV apart
    * - 2
      - A transmission gate in the jot path sat in its dead band at slow_cold,
        so a 1 e- step after a 2 e- step read 0 and settling missed.
@@ -129,10 +130,12 @@ extracted netlist.
        a timed zero-electron run.
      - Own row ``threshold_nominal`` at every corner and both supply ends;
        ``cds_residue``, whose bench prints the zero-electron result;
-       ``model_agreement`` waits for the model.
+       ``model_agreement`` at every corner, whose model takes the offset from
+       the timed zero-electron run.
      - covered: the OTA's positive input now holds VREF on Cs + Cf, so its
        gate leakage cancels the summing node's; zero-electron result -6.7
-       to -2.8 uV over the corners; model_agreement pending
+       to -2.8 uV over the corners; model and transistors 5.2 uV apart at
+       fast_hot
    * - 12
      - Power-up left the hold capacitors far from VREF, an INJ edge
        mid-period corrupted two conversions, and a floating idle plate leaked.

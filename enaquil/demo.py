@@ -56,7 +56,8 @@ def plot(time, waves, path):
     figure.savefig(path, dpi=80)
 
 
-def main():
+def main(arguments):
+    path = Path(arguments[0]) if arguments else PLOT
     run = subprocess.run(["signoff", "sim", "signoff/enaquil.toml", "power", "--corner", "tt"])
     if run.returncode != 0:
         return run.returncode
@@ -73,10 +74,10 @@ def main():
         print(f"{index:3d}  {electrons:2d}  {expected:8d}  {level:8.3f}  {'-' if bit is None else bit}")
     print(f"{len(ELECTRONS) - wrong} of {len(ELECTRONS)} correct")
 
-    plot(time, waves, PLOT)
-    print(f"waveforms in {PLOT}")
+    plot(time, waves, path)
+    print(f"waveforms in {path}")
     return 1 if wrong else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

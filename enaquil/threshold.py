@@ -158,6 +158,14 @@ def check_extracted_core(netlist):
     return len(capacitors)
 
 
+def header_parameters(header):
+    """.param lines of the header, which the deck states again after the pins so that a swept pin wins."""
+    path = Path(header)
+    if not path.is_file():
+        raise SimulationError(f"{header} is missing")
+    return [line.strip() for line in path.read_text().splitlines() if line.lower().startswith(".param")]
+
+
 def prelatch_vectors():
     return tuple(f"v({CORE_INSTANCE}.{net})" for net in PRELATCH_NETS)
 
@@ -190,6 +198,7 @@ def deck_text(title, periods, header, netlist, settings):
 .include {cells / "ctia.sp"}
 .include {cells / "quantizer.sp"}
 .include {ROOT / "benches" / "pins.inc"}
+{chr(10).join(header_parameters(header))}
 
 * The drawn core's resistor segments leave gmin and source stepping without an operating point in some
 * mismatch samples, and the transient fallback then fails too. 1 pA/V from every node to ground lets gmin
@@ -451,18 +460,39 @@ def failure_lines(error):
 
 
 def run_search(directory, header, netlist, vdd, setting):
-    """Figure lines and the simulated periods of one search."""
+    """Search result, or the SearchError that ended it, and the simulated periods."""
     channel = ChannelSession(directory, header, netlist, vdd, setting)
     channel.start()
     try:
         result = find_threshold(channel)
-        return figure_lines(result), result.periods
+        return result, result.periods
     except ProbeError:
         raise
     except SearchError as error:
-        return failure_lines(error), channel.period
+        return error, channel.period
     finally:
         channel.close()
+
+
+def measure(directory, header, netlist, vdd, setting="fast"):
+    """One sample's search at the given settings, repeated at the reference where they stop early.
+
+    Returns the result (a Threshold or the SearchError of a search that found no crossing), the
+    simulated periods and the settings that made it.
+    """
+    try:
+        result, periods = run_search(directory, header, netlist, vdd, setting)
+    except SimulationError:
+        if setting == "reference":
+            raise
+        # A failed step at reltol 1e-3 is no measurement, so the search starts again at the reference.
+        # The note names the log rather than quoting ngspice, because signoff voids a run whose output
+        # carries an ngspice error, and the figures printed here come from the reference run alone.
+        log = Path(directory) / f"threshold_{setting}.log"
+        print(f"threshold: the {setting} settings stopped early, see {log}; repeated at the reference", file=sys.stderr)
+        setting = "reference"
+        result, periods = run_search(directory, header, netlist, vdd, setting)
+    return result, periods, setting
 
 
 def main():
@@ -483,21 +513,11 @@ def main():
     write_spiceinit(directory)
     try:
         check_extracted_core(netlist)
-        try:
-            lines, periods = run_search(directory, header, netlist, vdd, setting)
-        except SimulationError as error:
-            if setting == "reference":
-                raise
-            # A failed step at reltol 1e-3 is no measurement, so the search starts again at the reference.
-            # The note names the log rather than quoting ngspice, because signoff voids a run whose output
-            # carries an ngspice error, and the figures printed here come from the reference run alone.
-            log = Path(directory) / f"threshold_{setting}.log"
-            print(f"threshold: the {setting} settings stopped early, see {log}; repeated at the reference", file=sys.stderr)
-            setting = "reference"
-            lines, periods = run_search(directory, header, netlist, vdd, setting)
+        result, periods, setting = measure(directory, header, netlist, vdd, setting)
     except (ProbeError, SimulationError) as error:
         print(f"threshold: {error}", file=sys.stderr)
         return 1
+    lines = failure_lines(result) if isinstance(result, SearchError) else figure_lines(result)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
     print("\n".join(lines))

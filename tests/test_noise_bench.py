@@ -14,6 +14,7 @@ OTA_R, OTA_C = 1e3, 100e-12
 CQ = 800e-15
 CH = 1.2e-12
 A1, A2 = 6.0, 3.5
+GM_RATIO = 0.9
 PRE_R, PRE_C = 1e3, 1e-12
 PRE1_LEVEL = 0.25
 
@@ -51,16 +52,16 @@ bread_rb hold_rb OUTN i = (v(RDB) > 0.5 ? 1m : 1p) * v(hold_rb, OUTN)
 """
 
 
-def qcore(pre1_level=PRE1_LEVEL, pre2_name="pre2p"):
-    """Capacitive inputs, noiseless gains A1 and A2, then a noisy R into C on each output."""
+def qcore(pre1_level=PRE1_LEVEL, pre2_name="pre2p", gm_ratio=GM_RATIO):
+    """Capacitive inputs, noiseless gains A1 and A2 with the aux pair subtracting, then a noisy R into C."""
     return f"""
 .subckt qcore VDD VSS INP INN THP THN CLK OUTP OUTN VBPRE
 cinp INP VSS {CQ}
 cinn INN VSS {CQ}
 bpre1p pre1p VSS v = {pre1_level} + {A1 / 2} * (v(INP) - v(INN))
 bpre1n pre1n VSS v = {pre1_level} - {A1 / 2} * (v(INP) - v(INN))
-bpre2p pre2_src_p VSS v = 0.3 + {A2 / 2} * (v(pre1p) - v(pre1n))
-bpre2n pre2_src_n VSS v = 0.3 - {A2 / 2} * (v(pre1p) - v(pre1n))
+bpre2p pre2_src_p VSS v = 0.3 + {A2 / 2} * (v(pre1p) - v(pre1n) - {gm_ratio} * v(THP, THN))
+bpre2n pre2_src_n VSS v = 0.3 - {A2 / 2} * (v(pre1p) - v(pre1n) - {gm_ratio} * v(THP, THN))
 rpre2p pre2_src_p {pre2_name} {PRE_R}
 cpre2p {pre2_name} VSS {PRE_C}
 rpre2n pre2_src_n pre2n {PRE_R}
@@ -85,11 +86,14 @@ def expected():
     chain = alpha * gain * A1 * A2
     tau = OTA_R * OTA_C
     ota = math.sqrt(2 * KT / OTA_C * (1 - math.exp(-460e-9 / tau))) / gain
-    pre2 = math.sqrt(2 * KT / PRE_C * lorentz_share(PRE_R * PRE_C, 1e3, 1e9))
+    # the two 1 kohm threshold pin drivers reach the output through the aux pair
+    pins = 4 * KT * 2e3 * (A2 * GM_RATIO) ** 2 * lorentz_share(PRE_R * PRE_C, 1e3, 1e9) / (4 * PRE_R * PRE_C)
+    pre2 = math.sqrt(2 * KT / PRE_C * lorentz_share(PRE_R * PRE_C, 1e3, 1e9) + pins)
     figures = {
         "signal_gain": gain,
         "a1": A1,
         "a2": A2,
+        "gm_ratio": GM_RATIO,
         "cq_ff": 1e15 * cq,
         "ch_ff": 1e15 * CH,
         "alpha": alpha,
@@ -121,5 +125,11 @@ def test_dead_preamp_fails(tmp_path):
 
 def test_missing_preamp_node_fails(tmp_path):
     figures, code, output = run("noise.sp", BIAS + CTIA + BANK + qcore(pre2_name="pre2_out"), tmp_path, temp=TEMP)
+    assert code != 0
+    assert "noise_uv" not in figures
+
+
+def test_crossed_threshold_pins_fail(tmp_path):
+    figures, code, output = run("noise.sp", BIAS + CTIA + BANK + qcore(gm_ratio=-GM_RATIO), tmp_path, temp=TEMP)
     assert code != 0
     assert "noise_uv" not in figures

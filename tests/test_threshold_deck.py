@@ -1,3 +1,6 @@
+import tempfile
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -18,18 +21,34 @@ from enaquil.threshold import (
 
 VDD = 1.2
 
+# a header as signoff writes it, with one swept pin
+HEADER = Path(tempfile.mkdtemp(prefix="enaquil_header_")) / "header.spice"
+HEADER.write_text("* tt\n.temp 27\n.param vdd=1.2\n.param vthdiff_pin=3.08m\n")
+
 
 def deck(setting="fast", periods=6):
     settings = SIM_SETTINGS[setting]
-    return deck_text("Enaquil threshold test deck", periods, "/run/header.spice", "/run/cells.spice", settings)
+    return deck_text("Enaquil threshold test deck", periods, str(HEADER), "/run/cells.spice", settings)
 
 
 def test_deck_takes_the_core_from_the_netlist():
     lines = deck().splitlines()
     assert lines[0] == "Enaquil threshold test deck"
     includes = [line for line in lines if line.startswith(".include")]
-    assert includes[:2] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert includes[:2] == [f".include {HEADER}", ".include /run/cells.spice"]
     assert not any("qcore" in line for line in lines)
+
+
+def test_swept_pin_overrides_the_pin_file():
+    lines = deck().splitlines()
+    pins = next(i for i, line in enumerate(lines) if line.endswith("benches/pins.inc"))
+    assert lines.index(".param vthdiff_pin=3.08m") > pins
+    assert ".param vdd=1.2" in lines
+
+
+def test_missing_header_fails(tmp_path):
+    with pytest.raises(SimulationError, match="missing"):
+        deck_text("deck", 6, str(tmp_path / "none.spice"), "/run/cells.spice", SIM_SETTINGS["fast"])
 
 
 EXTRACTED = """* The cells of bench threshold
@@ -135,7 +154,7 @@ class FakeNgspice:
 
 
 def session(tmp_path, dout, prelatch, setting="fast", **fake):
-    channel = ChannelSession(tmp_path, "/run/header.spice", "/run/cells.spice", VDD, setting)
+    channel = ChannelSession(tmp_path, str(HEADER), "/run/cells.spice", VDD, setting)
     channel.ngspice = FakeNgspice(tmp_path, dout, prelatch, **fake)
     return channel
 

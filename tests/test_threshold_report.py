@@ -57,7 +57,7 @@ def fake_search(failing):
         settings.append(setting)
         if setting in failing:
             raise threshold.SimulationError("doAnalyses: TRAN:  Timestep too small; time = 8.86e-06")
-        return figure_lines(find_threshold(Channel(157.0))), 9
+        return find_threshold(Channel(157.0)), 9
 
     return run_search, settings
 

@@ -14,6 +14,17 @@ Failures met while building the channel, each with its cause and the fix that we
   benches start at power-up (supply ramp of 100 ns, `uic`), which is what the four flush periods are
   for; the power-up bench covers the slower ramp.
 
+- **A swept pin did not reach the command benches.** `signoff sim ... --at vthdiff_pin=3.08m` left the
+  threshold at 169 uV instead of about 85. signoff writes the swept parameter into the header, and the
+  threshold deck includes `benches/pins.inc` after the header, whose own `.param` line won. Plain decks
+  were not affected, because signoff states the parameter again at their end. Fix: the threshold deck
+  and the model bench's block decks repeat the header's `.param` lines after the pin file, and a unit
+  test checks the order. The CI rows ran at the pin file's values either way.
+- **gm ratio printed as -0.996.** The aux pair subtracts the pin setting from the signal, so its gain
+  from VTHP - VTHN to preamp 2's output has the opposite sign to the main pair's. Fix: the noise bench
+  prints the ratio with that sign taken out, and fails on a ratio outside 0.5 to 2, which crossed pins
+  give.
+
 ## Quantizer
 
 - **Wide single fingers.** A 256 um single finger showed a source-gate voltage 0.3 V above the same

@@ -250,3 +250,24 @@ The threshold runs in the table are schematic figures; on the extracted core a n
 38 s and a mismatch sample 36 s on average. The short benches (gain, settle, residue, stability, noise,
 startup) keep their settings, and together took 343 s of CPU in the CI run of commit 340f3a1 against
 303 s in the first cut's run. The CI figures of every bench are in the README.
+
+## Test sequencer
+
+- **Every output unknown after reset.** The reset synchroniser's flops were cleared by their own output,
+  so the reset was never released and 26 output bits stayed X in both benches. Fix: the synchroniser is
+  cleared by RST_N.
+- **An unknown COUNT passed the count check.** The bench copied COUNT into an `int`, which turns X into
+  0. Fix: every output is checked with `$isunknown` at each clock edge.
+- **A sequencer that also counted the margin period was caught only once.** The margin jot and the last
+  jot of a level nearly always give the same bit. Fix: the bench's tester sometimes answers before its
+  pins have settled (up to 1.5 us after LEVEL_READY), and its channel drives DOUT unknown for 1 ns on
+  either side of 860 ns.
+- **Icarus 13 crashed on a task with a dynamic array of reals as its argument, and Icarus 12 refused
+  `return` in a task.** Fix: the tester's levels sit in a module array set before each test, and the
+  task uses if and else.
+- **The flow script took an `INF` slack.** OpenSTA prints about 1e30 when no path is timed. Fix:
+  non-finite slacks and slacks above 1e6 ns fail.
+- **Fanout 16 on the clock root.** With CTS_BUF_DISTANCE at 100 um the die was too small for any buffer
+  between the root and its 16 cluster buffers. Fix: 40 um, worst fanout 6.
+- **Global routing took 259 CPU s.** The platform's tracks are off the cells' grid (over 400 pin-access
+  patterns against 63). Fix: tracks of 0.48 by 0.42 um and a layer adjustment of 0.3, 38 s.

@@ -160,8 +160,14 @@ extracted netlist.
      - medium
      - Edges on a 20 ns grid, DOUT sampled mid-window, ISTEP low in every
        RST.
-     - The sequencer's bench with consecutive inject periods.
-     - pending (sequencer)
+     - Row ``sequencer_bench``: the sequencer's bench, whose channel takes a
+       step only when ISTEP was low at RST's release, with consecutive
+       inject periods and DOUT changing at 860 ns (unknown for 1 ns either
+       side).
+     - covered: every edge on the 20 ns grid, ISTEP falls at 80 ns inside RST
+       and rises at 480 ns in every inject period, DOUT taken at 360 ns; 0
+       failures, and the planted fault that takes DOUT one period early gives
+       14
 
 .. list-table:: Cases of the second review
    :header-rows: 1
@@ -195,8 +201,15 @@ extracted netlist.
        conversions discarded after a level change, and the two-period DOUT
        alignment, checked in a bench around the channel model with that
        latency.
-     - The sequencer's bench.
-     - not built yet (listed)
+     - Rows ``sequencer_bench`` and ``sequencer_reset``: the bench's tester
+       answers after delays off the clock grid and sometimes before its pins
+       have settled, and its channel gives the wrong bit for the first
+       conversion after INJ changes, so a sequencer that counts too early
+       or too late fails.
+     - covered: level request and ready handshake, two uncounted injections
+       per level, each count equal to the bench's own tally and within 4
+       sigma of the binomial expectation at 0 to 340 uV; 0 failures, no
+       unknown output after reset
 
 .. list-table:: Findings of the review of the first cut
    :header-rows: 1
@@ -217,7 +230,7 @@ extracted netlist.
        session per threshold sample; own rows on the shortest deck.
      - CPU of each bench in the README; the settings table in
        ``doc/design_notes.md``.
-     - pending: 125.6 CPU minutes and a longest run of 730 s in the last CI run, against 100 minutes and 10 minutes; listed in ``signoff/pending``
+     - pending: 160.8 CPU minutes and a longest run of 890 s in the last CI run, against 100 minutes and 10 minutes; listed in ``signoff/pending``
    * - 16
      - The noise estimate left out the quantizer's noise and typed alpha and
        Cq in as constants.

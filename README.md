@@ -7,7 +7,7 @@ larger than the threshold, nominally 170 uV at the CTIA input, which is half an 
 level never reaches the comparator. A ping-pong CDS bank lets the CTIA amplify one jot while the
 quantizer decides on the previous one. The threshold is set by two pins on an auxiliary pair of the
 second preamplifier, and a test mode injects a known step through a capacitor equal to the sampling
-capacitor.
+capacitor. The datasheet (`doc/datasheet.md`) describes the channel as a product.
 
 ```
 VINJH,VINJL --[plate sw, ISTEP]--Cinj--[mode sw, INJ]----+
@@ -21,11 +21,12 @@ IBIAS --[bias: OTA mirrors, constant-gm cell with cascoded mirrors for pre1 and 
 
 ## Results
 
-All figures below come from the CI run of commit 340f3a1 in a fresh clone (`.ci/run`, 2026-12-21),
-which ended with SIGNOFF OPEN for `signoff/enaquil.toml` (20 of 26 rows passed, the six open ones being
-the model, sequencer and flow rows of parts not built yet) and SIGNOFF PASS for `signoff/qcore.toml`.
+All figures below come from the CI run of commit 2e25e30 in a fresh clone (`.ci/run`, 2026-12-21),
+which ended with SIGNOFF PASS for both `signoff/enaquil.toml` (every row met, the stretch row for
+threshold sigma printed as missed, four planted faults caught) and `signoff/qcore.toml`.
 "Extracted" means that the bench simulates qcore from its extracted netlist with the rest as
-schematic; "schematic" benches contain no qcore. Worst is the worst corner of the four locked ones
+schematic; "schematic" benches contain no qcore, and "model" is the Python model with its parameters
+from block runs at the same corner. Worst is the worst corner of the four locked ones
 (tt, slow_cold, slow_hot, fast_hot) unless the row names fewer.
 
 | Row | Limit | Worst | Where | Range | Netlist |
@@ -52,23 +53,28 @@ schematic; "schematic" benches contain no qcore. Worst is the worst corner of th
 | CTIA droop over 400 ns after a 50 mV step (own row) | at most 0.1 % | 0.0012 % | fast_hot | | schematic |
 | Average VREF current per channel, normal mode (own row) | at most 10 nA | 1.78 nA | fast_hot | 0.14 to 1.78 nA | extracted |
 | Conversions with the injection pins at 0.20 and 0.35 V (own row) | 10 of 10 | 10 | fast_hot | | extracted |
+| Model 50 % threshold against the transistors | at most 15 uV | 5.18 uV | fast_hot | 0.34 to 5.18 uV | model and extracted |
+| Sequencer's self-checking bench | 0 failures | 0 | | | RTL in Icarus |
+| Sequencer outputs unknown after reset | 0 | 0 | | | RTL in Icarus |
+| Sequencer routing violations | 0 | 0 | | | OpenROAD, sg13g2_stdcell |
+| Sequencer worst setup slack, slow and fast, 5 % derate | at least 0 ns | 2.891 ns | slow | | OpenROAD, sg13g2_stdcell |
+| Sequencer worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.074 ns | fast | | OpenROAD, sg13g2_stdcell |
 
-The model agreement, the sequencer's bench and reset test, and its flow are not measured, because those
-parts are not built. The noise figure is an estimate from `.noise` weighted by the CDS transfer, plus
-kT/C terms and the quantizer's noise referred through the gains measured in the same run, since ngspice
-has no periodic noise analysis; the StrongARM's share is an estimate for a clocked circuit. The jot's
-10 kohm source is noiseless in the noise bench, because its noise belongs to the jot. All three planted
-faults were caught in the same run: `threshold_pins_crossed` and `dout_stuck_high` on the channel, and
-`load_segment_bypassed` on qcore, whose decision row it fails. The six crossings of the
-ranges and the 200-sample mismatch run are below.
+The noise figure is an estimate from `.noise` weighted by the CDS transfer, plus kT/C terms and the
+quantizer's noise referred through the gains measured in the same run, since ngspice has no periodic
+noise analysis; the StrongARM's share is an estimate for a clocked circuit. The jot's 10 kohm source is
+noiseless in the noise bench, because its noise belongs to the jot. All five planted faults were
+caught in the same run: `threshold_pins_crossed`, `dout_stuck_high`, `cs_eleven_units` and
+`sequencer_dout_early` on the channel, and `load_segment_bypassed` on qcore, whose decision row it
+fails. The six crossings of the ranges and the 200-sample mismatch run are below.
 
 ![The channel at tt on ten jots](doc/channel_tt.png)
 
 The plot above is written by `make demo` (`enaquil/demo.py`), which runs the power bench at tt with
 the extracted core: ten jots of 1, 0, 2, 0, 1, 2, 2, 0, 1 and 0 electrons after four flush periods. It
 shows the jot, the CTIA output, the read bank's step at the quantizer input (about 2 mV per electron
-after charge sharing) and DOUT, which follows each jot two periods later. It was made from the circuits
-of commit 05236a5, which commit 340f3a1 leaves unchanged.
+after charge sharing) and DOUT, which follows each jot two periods later. It was made by `make
+datasheet` on the circuits of commit 9eb3052.
 
 ## The drawn quantizer core
 
@@ -106,10 +112,13 @@ moves its decision point by 100 to 200 uV at the core input, so those nodes are 
     make mismatch                      # 200 threshold samples at slow_cold and one preamp 1 pair alone
     make crossings                     # each block's shortest bench at the crossings of the ranges
     make demo                          # the channel at typical on ten jots, DOUT against the expected bits
+    make dlogh                         # the model bench at the four corners and the D-log-H plot
+    make datasheet                     # every plot of the datasheet, from the runs that it names
 
 CI runs `.ci/run`, which installs what the checks use, runs `make test` and prints `signoff/pending`.
 The project needs `signoff`, the sign-off command installed on the design machines, together with
-ngspice 45, KLayout, Magic, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of
+ngspice 45, KLayout, Magic, Netgen, Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME` with
+OpenROAD, Yosys and OpenSTA, and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed stands in `signoff/pending` with its reason.
 
@@ -135,11 +144,7 @@ by CI.
 | bias | `cells/bias.sp` | IBIAS mirrors and cascode levels for the OTA, constant-gm cell with start-up and cascoded mirrors for the preamps |
 | phases | `cells/phases.sp` | bank decode and switch drivers from kit standard cells |
 | enaquil | `cells/enaquil.sp` | bias and one channel |
-
-Not built yet, and listed in `signoff/pending`: the Python model, the test sequencer and its flow, and
-the datasheet. The sequencer will take a level request and a tester-ready handshake, discard the
-conversions that follow a level change, and count a jot's DOUT two periods after the jot, because that
-is when its decision is valid.
+| test_sequencer | `rtl/test_sequencer.sv`, `flow/` | production test through the test mode, in sg13g2_stdcell |
 
 The threshold referred to the CTIA input is
 
@@ -159,10 +164,59 @@ connected to the pin only while CLR is high, so its own gate current moves it ju
 to undo the summing node's drift. The switch opens inside RST, so its charge settles in the reset loop
 and is common to both samples.
 
+## Model
+
+`enaquil/model.py` is the channel reduced to four parameters at the CTIA input: the gain G, the
+threshold Vth,in, the offset (the zero-electron CDS result over G, gate leakage and reset residue
+included) and the read noise sigma. A jot of k electrons steps the input by k times 340 uV, and
+
+    P(1 | k) = Phi((k 340 uV + offset - Vth,in) / sigma)
+    D(H)     = sum over k of Poisson(k; H) P(1 | k)
+
+give the bit density D at an exposure of H electrons per jot. The model bench
+(`enaquil/model_bench.py`) takes the parameters at its own corner from block runs on the cells that
+signoff hands over: the test-mode gain (the gain deck), the zero-electron result (the residue deck's
+timed run), alpha, A1, the threshold pair's gain ratio and the pin setting from an AC run of the
+extracted core with bank B on its inputs, and the noise from the noise deck's `.noise` estimate. The
+model's 50 % threshold, found on its own P(1), is then compared with a transistor search of both
+banks on the same netlist, bracketed within 5.3 uV, and `error_uv` is their distance. `make dlogh`
+runs the bench at the four corners and plots D against H for one channel and for an array with the
+threshold spread of the last `make mismatch` run (`doc/dlogh.png`).
+
+## Test sequencer
+
+The sequencer (`rtl/test_sequencer.sv`) runs a production test through the test mode. For each
+injection level it asks the tester for the level, waits for the tester's answer, injects once per
+period and counts the ones on DOUT, so that an S-curve of ones against the step gives each channel's
+threshold and read noise. It runs on the 50 MHz clock of the timing bus, so every edge lies on the
+20 ns grid. The first two injections after a level change are not counted, and each jot's DOUT is
+taken at 360 ns two periods after its step, in the middle of the window in which it is valid.
+`doc/sequencer.md` describes a test step by step, the benches and the flow.
+
+| Port | Direction | Width | Function |
+| --- | --- | --- | --- |
+| CLK | in | 1 | 50 MHz, the timing bus's clock |
+| RST_N | in | 1 | asynchronous reset, active low, every output low |
+| PERIOD | in | 1 | high for the first cycle of each period |
+| START | in | 1 | a rising edge starts a test while BUSY is low |
+| LEVELS, CONVERSIONS | in | 8, 12 | levels per test and counted conversions per level, held during a test |
+| LEVEL_REQ, LEVEL | out | 1, 8 | asks the tester to set level LEVEL on VINJH and VINJL |
+| LEVEL_READY | in | 1 | the tester's answer that its pins are set |
+| INJ, ISTEP | out | 1, 1 | test mode and injection step of the channel |
+| DOUT | in | 1 | the channel's decision |
+| COUNT, COUNT_VALID | out | 12, 1 | ones of the level just finished, valid for one period |
+| BUSY, DONE | out | 1, 1 | test under way, test finished |
+
+`tb/run_sequencer.sh` runs the self-checking bench in Icarus around a behavioural channel with the
+two-period DOUT latency and a noisy threshold, and `tb/run_reset.sh` the reset test. `flow/run.sh`
+takes the sequencer through the kit's stock OpenROAD flow on sg13g2_stdcell, repairs it at the slow
+and fast corners, and times the routed block in OpenSTA at each corner alone with a 5 % derate.
+
 ## Benches
 
-Every bench is a plain ngspice deck in `benches/` except `threshold`, a Python command bench
-(`enaquil/threshold.py`, `enaquil/search.py`) on the CTIA, both banks and the quantizer. It drives one
+Every bench is a plain ngspice deck in `benches/` except the command benches: `model` (above),
+`sequencer`, `reset` and `flow` (the sequencer's), and `threshold`, a Python bench
+(`enaquil/threshold.py`, `enaquil/search.py`) on the CTIA, both banks and the quantizer. The threshold bench drives one
 ngspice session in pipe mode per run and pauses at every DOUT read, so the search sets each bank's next
 jot from the decisions it has already seen. Each bank first gets probes at 0 and 340 uV, which give
 in_window, then a probe at the threshold estimated from preamp 2's output just before each STROBE, and
@@ -179,33 +233,38 @@ The convert bench's jot pattern comes from `enaquil/pattern.py`, which writes `b
 powerup) run the trapezoidal rule, damped with xmu=0.4, with a step ceiling of 10 ns. The settings and what they were
 checked against are in `doc/design_notes.md`.
 
-The CPU time of each bench in the same CI run, as the sum of its runs' wall times, which equal their
-CPU times because each run is one single-threaded ngspice job and at most eight ran at a time on eight
-cores:
+The wall time of each bench's runs in the same CI run, summed. Each run is one single-threaded job
+and at most eight ran at a time on eight cores, but they slowed each other down: the sums below come to
+about 16 % more than the run's user time.
 
-| Bench | Runs | CPU (s) | Longest run (s) |
+| Bench | Runs | Sum of wall times (s) | Longest run (s) |
 | --- | --- | --- | --- |
-| convert | 5 | 3225 | 730 |
-| threshold | 68 | 2378 | 54 |
-| power | 6 | 641 | 119 |
-| powerup | 4 | 339 | 90 |
-| settle | 4 | 110 | 29 |
-| residue | 4 | 69 | 19 |
-| startup | 8 | 63 | 15 |
-| gain | 4 | 54 | 14 |
-| noise | 4 | 33 | 11 |
-| stability | 4 | 14 | 5 |
-| qcore (its own configuration) | 3 | 87 | 30 |
-| the three faults | | 486 | |
+| convert | 5 | 4044 | 890 |
+| threshold | 68 | 3243 | 90 |
+| power | 6 | 698 | 135 |
+| flow | 1 | 398 | 398 |
+| model | 4 | 367 | 97 |
+| powerup | 4 | 364 | 98 |
+| settle | 4 | 118 | 34 |
+| residue | 4 | 90 | 25 |
+| startup | 8 | 77 | 16 |
+| gain | 4 | 54 | 19 |
+| noise | 4 | 46 | 13 |
+| stability | 4 | 17 | 6 |
+| sequencer, reset | 2 | 5 | 5 |
+| qcore (its own configuration) | 3 | 111 | 40 |
+| the five faults | | 1525 | |
 
-The whole CI run took 18.7 minutes of wall time and 125.6 minutes of CPU (user time of the run), against
-an aim of 100, which comes to about 65 minutes on two cores. The first cut's run took 281 CPU minutes. The convert
-bench is the largest, and its longest run (fast_hot, 730 s with eight runs at once) is over the aim of
+The whole CI run took 27.5 minutes of wall time and 160.8 minutes of CPU (user time of the run),
+against an aim of 100, which comes to about 80 minutes on two cores. The previous run, before the
+model, the sequencer and its flow, took 125.6 CPU minutes, and the first cut's 281. The convert bench
+is the largest, and its longest run (fast_hot, 890 s with eight runs at once) is over the aim of
 10 minutes a run. This stands in `signoff/pending`.
 
 ## Mismatch and crossings
 
-`make mismatch` ran on the circuits of commit 05236a5, with the extracted core and fixed seeds:
+`make mismatch` ran on the circuits of commit 05236a5, which the later commits leave unchanged, with
+the extracted core and fixed seeds:
 
 | Run | Samples | Result | Against |
 | --- | --- | --- | --- |
@@ -217,12 +276,18 @@ the per-device coefficient alone gives, which puts the whole device mismatch of 
 length and current factor together) at about 2.5 mV um for this size. One threshold sample of the 200
 stopped at reltol 1e-3 and was measured by the bench's repeat at the reference settings.
 
+`make dlogh` spreads the model's threshold by this run's sigma for the array curves of the datasheet,
+and `make datasheet` draws its histogram.
+
 `make crossings` took each block's shortest bench to the six crossings of supply, temperature and
 process that the locked corners leave out. Every row was met there after the mode switches were widened;
 `doc/crossings.md` has the table.
 
 ## Documents
 
+- `doc/datasheet.md`: the channel as a product, with its pins, timing, characteristics over the
+  corners, threshold, bit density and test mode.
+- `doc/sequencer.md`: the test sequencer, its benches and its flow.
 - `doc/design_review.rst`: the reviews of the plan and of the first cut, each finding with its fix and
   the run that covers it.
 - `doc/design_notes.md`: the design failures met on the way, each with its cause and fix, and the

@@ -127,6 +127,6 @@ after routing, and the slew, capacitance and fanout violations found by OpenSTA 
 | Core area, standard cell area | 22078 um2, 10382 um2 |
 | CPU time | 322 s for the whole bench, 271 s of it in the flow's steps |
 
-These figures come from `flow/run.sh` run by `signoff sim` as the bench flow, on commit 9eb3052 with
-the sequencer's files added. With the platform's own tracks and layer adjustment, global routing
+These figures come from `flow/run.sh` run by `signoff sim` as the bench flow on the sequencer as
+committed in 2e25e30, and the CI run of that commit gave the same three figures. With the platform's own tracks and layer adjustment, global routing
 alone took 259 CPU seconds instead of 38.

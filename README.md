@@ -120,10 +120,11 @@ The project needs `signoff`, the sign-off command installed on the design machin
 ngspice 45, KLayout, Magic, Netgen, Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME` with
 OpenROAD, Yosys and OpenSTA, and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs make,
 ngspice, KLayout, Magic, Netgen, Icarus Verilog and patch from Debian where they are missing. OpenROAD
-and its flow scripts have no Debian package (and Debian's Yosys is older than the 0.69 that the flow was
-run with), so they come with the design machines' image, and `.ci/run` stops with a message where one
-of them, or `signoff`, is missing. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed stands in `signoff/pending` with its reason.
+and its flow scripts have no Debian package (and Debian's Yosys is older than the 0.69 that the flow
+was run with), so they come with the design machines' image, and `.ci/run` stops with a message where
+one of them, or `signoff`, is missing. The last line of `signoff run` is its verdict, and only SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its
+reason.
 
 There are two configurations. `signoff/enaquil.toml` holds the channel's rows at the locked corners;
 every bench that contains qcore simulates its extracted netlist, and the rest is schematic.

@@ -12,8 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
-from enaquil.dlogh import corner_figures, corner_logs, sample_thresholds
-from enaquil.model import ModelError, from_figures, read_figures
+from enaquil.dlogh import corner_figures, corner_logs, logged_threshold_uv, sample_thresholds
+from enaquil.model import ModelError, from_figures
 
 PIN_FOLDER = re.compile(r"^(?P<corner>[a-z_]+?)_vdd_(?P<vdd>[0-9.]+)_vthdiff_pin_(?P<pin>[0-9.]+)(?P<milli>m?)$")
 WINDOW_UV = (0.0, 340.0)
@@ -26,11 +26,8 @@ def pin_thresholds(runs):
         match = PIN_FOLDER.match(name)
         if not match:
             raise ModelError(f"run {name} is not named by corner, vdd and vthdiff_pin")
-        figures = read_figures(log.read_text().splitlines())
-        if "threshold_uv" not in figures:
-            raise ModelError(f"run {name} printed no threshold_uv")
         pin_mv = round(float(match["pin"]) * (1.0 if match["milli"] else 1e3), 6)
-        points.setdefault(match["corner"], []).append((pin_mv, float(match["vdd"]), float(figures["threshold_uv"])))
+        points.setdefault(match["corner"], []).append((pin_mv, float(match["vdd"]), logged_threshold_uv(name, log)))
     points = {corner: sorted(values) for corner, values in points.items()}
     settings = {corner: [(pin, vdd) for pin, vdd, _ in values] for corner, values in points.items()}
     first = next(iter(settings.values()))

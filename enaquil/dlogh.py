@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from enaquil.model import ModelError, from_figures, read_figures
+from enaquil.model import ModelError, from_figures, number, read_figures
 
 EXPOSURES = np.logspace(-2, 1, 121)
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
@@ -42,25 +42,21 @@ def corner_models(runs):
     return {name: from_figures(figures) for name, figures in corner_figures(runs).items()}
 
 
+def logged_threshold_uv(name, log):
+    """threshold_uv that the run name printed in log; a run that printed none is a failure."""
+    figures = read_figures(log.read_text().splitlines())
+    if "threshold_uv" not in figures:
+        raise ModelError(f"run {name} printed no threshold_uv")
+    return number(f"threshold_uv of run {name}", figures["threshold_uv"])
+
+
 def sample_thresholds(runs):
     """threshold_uv of every mismatch sample; a sample that printed none counts as a failure.
 
     The run also holds the rows without mismatch (the nominal threshold), which are left out.
     """
-    thresholds = []
-    for name, log in corner_logs(runs, "threshold").items():
-        if "_sample_" not in name:
-            continue
-        figures = read_figures(log.read_text().splitlines())
-        if "threshold_uv" not in figures:
-            raise ModelError(f"sample {name} printed no threshold_uv")
-        try:
-            value = float(figures["threshold_uv"])
-        except ValueError:
-            raise ModelError(f"sample {name}: threshold_uv = {figures['threshold_uv']!r}") from None
-        if not math.isfinite(value):
-            raise ModelError(f"sample {name}: threshold_uv = {value}")
-        thresholds.append(value)
+    thresholds = [logged_threshold_uv(name, log) for name, log in corner_logs(runs, "threshold").items()
+                  if "_sample_" in name]
     if len(thresholds) < 2:
         raise ModelError(f"{len(thresholds)} threshold samples under {runs}, too few for a spread")
     return np.array(thresholds)

@@ -90,7 +90,7 @@ def from_figures(figures):
     for name in FIGURES:
         if name not in figures:
             raise ModelError(f"figure {name} is missing")
-        values[name] = _number(name, figures[name])
+        values[name] = number(name, figures[name])
     threshold = input_threshold_uv(values["pin_mv"], values["gm_ratio"], values["alpha"], values["a1"], values["gain"])
     return ChannelModel(values["gain"], threshold, values["offset_uv"], values["noise_uv"])
 
@@ -106,7 +106,8 @@ def read_figures(lines):
     return figures
 
 
-def _number(name, value):
+def number(name, value):
+    """A printed figure as a finite float, or ModelError."""
     try:
         number = float(value)
     except (TypeError, ValueError):

@@ -1,16 +1,15 @@
 """Model parameters from block runs at one corner, and the model's threshold against the transistors'."""
 
-import os
-import re
 import resource
 import subprocess
 import sys
 from pathlib import Path
 
-from enaquil.model import ModelError, from_figures
+from enaquil.model import ModelError, from_figures, read_figures
 from enaquil.search import ProbeError, SearchError
 from enaquil.threshold import (
     SimulationError,
+    bench_environment,
     check_extracted_core,
     failure_line,
     header_parameters,
@@ -20,7 +19,6 @@ from enaquil.threshold import (
 )
 
 ROOT = Path(__file__).resolve().parents[1]
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 # block runs and the figures each must print
 BLOCKS = {
@@ -54,15 +52,6 @@ def block_deck(source, header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def printed_figures(output):
-    figures = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = match.group(2)
-    return figures
-
-
 def run_block(name, directory, header, netlist):
     """Figures of one block run, which must end cleanly and print every figure it is run for."""
     source, wanted = BLOCKS[name]
@@ -77,7 +66,7 @@ def run_block(name, directory, header, netlist):
     if result.returncode != 0 or failure is not None:
         reason = failure.strip() if failure else f"exit code {result.returncode}"
         raise BlockError(f"{name} run failed ({reason}), see model_{name}.log")
-    figures = printed_figures(output)
+    figures = read_figures(output.splitlines())
     missing = [figure for figure in wanted if figure not in figures]
     if missing:
         raise BlockError(f"{name} run printed no {', '.join(missing)}, see model_{name}.log")
@@ -108,11 +97,7 @@ def model_figures(directory, header, netlist):
 
 def main():
     try:
-        directory = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        os.environ["PDK_ROOT"]
+        directory, header, netlist, vdd = bench_environment()
     except (KeyError, ValueError) as error:
         print(f"model: environment not set: {error}", file=sys.stderr)
         return 1

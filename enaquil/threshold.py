@@ -495,13 +495,20 @@ def measure(directory, header, netlist, vdd, setting="fast"):
     return result, periods, setting
 
 
+def bench_environment():
+    """Run folder, header, netlist and supply that signoff hands a command bench; KeyError or ValueError."""
+    os.environ["PDK_ROOT"]
+    return (
+        os.environ["SIGNOFF_DIR"],
+        os.environ["SIGNOFF_HEADER"],
+        os.environ["SIGNOFF_NETLIST"],
+        float(os.environ["SIGNOFF_VDD"]),
+    )
+
+
 def main():
     try:
-        directory = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        os.environ["PDK_ROOT"]
+        directory, header, netlist, vdd = bench_environment()
     except (KeyError, ValueError) as error:
         print(f"threshold: environment not set: {error}", file=sys.stderr)
         return 1

@@ -53,3 +53,9 @@ def test_model_scales_with_the_pin_and_keeps_its_offset():
     assert model_threshold_uv(FIGURES, 6.0) == pytest.approx(205.0, abs=1e-3)
     assert model_threshold_uv(FIGURES, 3.0) == pytest.approx(105.0, abs=1e-3)
     assert model_threshold_uv(FIGURES, 0.0) == pytest.approx(5.0, abs=1e-3)
+
+
+def test_garbled_threshold_fails(tmp_path):
+    root = pin_runs(tmp_path, {"tt_vdd_1.08_vthdiff_pin_3.08m": "threshold_uv = 85.3.1\n"})
+    with pytest.raises(ModelError, match="not a number"):
+        pin_thresholds(root)

@@ -1,7 +1,8 @@
 import pytest
 
 from enaquil import model_bench
-from enaquil.model_bench import ROOT, BlockError, block_deck, printed_figures
+from enaquil.model import read_figures
+from enaquil.model_bench import ROOT, BlockError, block_deck
 
 
 def header(tmp_path):
@@ -33,9 +34,10 @@ def test_block_deck_keeps_a_cell_the_netlist_lacks(tmp_path):
     assert f".include {ROOT / 'cells' / 'qcore.sp'}" in deck
 
 
-def test_printed_figures():
-    output = "Circuit: x\npin_mv = 6.16\nalpha = 0.61\nnoise: CTIA operating point failed\nNo. of Data Rows : 1\n"
-    assert printed_figures(output) == {"pin_mv": "6.16", "alpha": "0.61"}
+def test_figures_among_ngspice_output():
+    output = ("Circuit: x\npin_mv = 6.16\nalpha = 0.61\nnoise: CTIA operating point failed\nNo. of Data Rows : 1\n"
+              "Doing analysis at TEMP = 85.000000 and TNOM = 27.000000\n")
+    assert read_figures(output.splitlines()) == {"pin_mv": "6.16", "alpha": "0.61"}
 
 
 GOOD = {
@@ -66,32 +68,21 @@ def test_garbled_offset_inputs_fail(monkeypatch, block, name, value):
         model_bench.model_figures("dir", "header", "netlist")
 
 
-def test_block_run_without_its_figure_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("block, returncode, stdout, message", [
+    ("quantizer", 0, "a1 = 6.0\nalpha = 0.6\n", "pin_mv, gm_ratio, noise_uv"),
+    ("gain", 1, "gain: a measure did not run\n", "exit code 1"),
+])
+def test_failed_block_run_fails(tmp_path, monkeypatch, block, returncode, stdout, message):
     class Finished:
-        returncode = 0
-        stdout = "a1 = 6.0\nalpha = 0.6\n"
-        stderr = ""
+        pass
 
+    Finished.returncode, Finished.stdout, Finished.stderr = returncode, stdout, ""
     monkeypatch.setattr(model_bench.subprocess, "run", lambda *arguments, **options: Finished())
     header(tmp_path)
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt qcore INP INN\nc1 INP INN 1f\n.ends\n")
-    with pytest.raises(BlockError, match="pin_mv, gm_ratio, noise_uv"):
-        model_bench.run_block("quantizer", tmp_path, tmp_path / "header.spice", netlist)
-
-
-def test_block_run_that_fails_fails(tmp_path, monkeypatch):
-    class Finished:
-        returncode = 1
-        stdout = "gain: a measure did not run\n"
-        stderr = ""
-
-    monkeypatch.setattr(model_bench.subprocess, "run", lambda *arguments, **options: Finished())
-    header(tmp_path)
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt qcore INP INN\nc1 INP INN 1f\n.ends\n")
-    with pytest.raises(BlockError, match="exit code 1"):
-        model_bench.run_block("gain", tmp_path, tmp_path / "header.spice", netlist)
+    with pytest.raises(BlockError, match=message):
+        model_bench.run_block(block, tmp_path, tmp_path / "header.spice", netlist)
 
 
 def test_missing_environment_exits_non_zero(monkeypatch, capsys):

@@ -283,8 +283,8 @@ stopped at reltol 1e-3 and was measured by the bench's repeat at the reference s
 `make dlogh` spreads the model's threshold by this run's sigma for the array curves of the datasheet,
 and `make datasheet` draws its histogram.
 
-`make crossings` took each block's shortest bench to the six crossings of supply, temperature and
-process that the locked corners leave out. Every row was met there after the mode switches were widened;
+`make crossings`, run on the circuits of commit 05236a5, took each block's shortest bench to the six
+crossings of supply, temperature and process that the locked corners leave out. Every row was met there after the mode switches were widened;
 `doc/crossings.md` has the table.
 
 ## Documents

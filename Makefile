@@ -10,7 +10,7 @@ BENCH ?= convert
 CORNER ?= tt
 CROSSINGS := fast_hot_low,slow_cold_high,slow_fastrc_cold,slow_fastrc_hot,fast_slowrc_cold,fast_slowrc_hot
 
-.PHONY: test unit signoff sim demo pattern layout extract mismatch crossings dlogh datasheet clean
+.PHONY: test unit signoff sim demo pattern layout extract mismatch crossings dlogh datasheet column clean
 
 test: unit signoff
 
@@ -62,6 +62,16 @@ datasheet: dlogh
 crossings: extract
 	signoff sim sweeps/crossings.toml gain stability startup power threshold --corner $(CROSSINGS) --samples 0 --out build/crossings/channel
 	signoff sim sweeps/crossings.toml quantizer --schematic --corner $(CROSSINGS) --out build/crossings/quantizer
+
+# The column's rows at the corners that CI leaves out, 20 jots a channel and the threshold at tt, and
+# the jot sources at which the channel meets its reset-level row. These sims run rows off their own
+# corners on purpose, so their verdicts are not used; the README records the figures.
+COLUMN_CORNERS := tt,slow_cold,slow_hot,fast_hot
+column: extract
+	ENAQUIL_COLUMN_JOTS=20 signoff sim $(CONFIG) column --corner $(COLUMN_CORNERS) -j 4 --out build/column/convert || true
+	signoff sim $(CONFIG) column_threshold --corner tt --out build/column/threshold || true
+	signoff sim $(CONFIG) column_group --corner slow_cold,slow_hot,fast_hot -j 3 --out build/column/group || true
+	signoff sim $(CONFIG) jot_source --corner $(COLUMN_CORNERS) --at source_rs=10k,15k,20k,30k --at source_c=0.2p,0.5p -j 8 --out build/column/jot_source || true
 
 clean:
 	rm -rf build

@@ -5,6 +5,7 @@
 .include cells/ctia.sp
 .include cells/qcore.sp
 .include cells/quantizer.sp
+.include cells/channel.sp
 .include cells/enaquil.sp
 
 * analog pins
@@ -27,7 +28,7 @@ iibias vdd ibias {ibias_pin}
 rjot jot_src jot {jot_rs}
 cjot jot 0 {jot_c}
 
-xchannel vdd 0 ibias jot vref vinjh vinjl vthp vthn rst shr shs bank clr strobe inj istep dout enaquil
+xenaquil vdd 0 ibias jot vref vinjh vinjl vthp vthn rst shr shs bank clr strobe inj istep dout enaquil
 
 * DOUT load: a logic input and its wire
 xdout_load dout_b dout vdd 0 sg13g2_inv_1

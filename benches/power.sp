@@ -22,13 +22,13 @@ rinj inj_src inj {rlogic}
 vistep istep_src 0 0
 ristep istep_src istep {rlogic}
 
-.save v(dout) i(vsupply) i(vvref) v(vdd_src) v(jot) v(xchannel.ctia_out) v(xchannel.read_p) v(xchannel.read_n)
+.save v(dout) i(vsupply) i(vvref) v(vdd_src) v(jot) v(xenaquil.xchannel.ctia_out) v(xenaquil.xchannel.read_p) v(xenaquil.xchannel.read_n)
 
 .control
 * step settings of the convert bench
 option method=trap xmu=0.4
 tran 1n 16u 0 10n uic
-wrdata waves.txt v(jot) v(xchannel.ctia_out) v(xchannel.read_p) v(xchannel.read_n) v(dout)
+wrdata waves.txt v(jot) v(xenaquil.xchannel.ctia_out) v(xenaquil.xchannel.read_p) v(xenaquil.xchannel.read_n) v(dout)
 
 * conversions: period p is read at p + 2 us + 360 ns
 compose electrons values 1 0 2 0 1 2 2 0 1 0
@@ -39,7 +39,7 @@ while index < 10
   let tread = (index + 6) * 1u + 360n
   let level = -1
   meas tran level find v(dout) at=$&tread
-  let want = electrons[index] > 0
+  let want = electrons[index] gt 0
   if want and (level > 0.9 * supply)
     let correct = correct + 1
   end

@@ -23,7 +23,7 @@ ristep istep_src istep {rlogic}
 .save v(dout) v(vdd_src)
 
 .control
-* step settings of the convert bench
+* step settings of the convert bench, and its decision windows
 option method=trap xmu=0.4
 tran 1n 14u 0 10n uic
 
@@ -37,7 +37,7 @@ while index < 12
   let tread = (index + 2) * 1u + 360n
   let level = -1
   meas tran level find v(dout) at=$&tread
-  let want = electrons[index] > 0
+  let want = electrons[index] gt 0
   let good = 0
   if want and (level > 0.9 * supply)
     let good = 1

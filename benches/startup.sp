@@ -67,7 +67,8 @@ let current_ratio = final_ramp / final_on
 echo "current_ratio = $&current_ratio"
 
 * last time the current is outside 2 % of its final value
-let outside = abs(i_ramp - final_ramp) > 0.02 * final_ramp
+* ngspice reads > in a let line as a redirection to a file, so the comparison is gt.
+let outside = abs(i_ramp - final_ramp) gt (0.02 * abs(final_ramp))
 let t_last = vecmax(time * outside)
 let settle_us = max(0, (t_last - t_ramp_end) * 1e6)
 echo "settle_us = $&settle_us"

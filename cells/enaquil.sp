@@ -1,33 +1,16 @@
-* Enaquil readout channel: bias and one channel
+* Enaquil readout channel: the column's cell on a column bias of its own
 
 .subckt enaquil VDD VSS IBIAS JOT VREF VINJH VINJL VTHP VTHN RST SHR SHS BANK CLR STROBE INJ ISTEP DOUT
 
-* shared bias
-xbias VDD VSS IBIAS vbp vbpc vbn vbnc vbpre bias
+* bias block with one output slot
+xcolumn VDD VSS IBIAS srcg srcc sinkg sinkc column_bias
+xslot VDD VSS srcg srcc sinkg sinkc iref ipre bias_slot units=1
 
-* phase decode and switch drivers
-xphases VDD VSS RST SHR SHS BANK CLR STROBE INJ ISTEP
-+ rstd rstb shra shsa shrb shsb rda rdb clrd strobed injd injb istepd istepb phases
+* the channel
+xchannel VDD VSS iref ipre JOT VREF VINJH VINJL VTHP VTHN RST SHR SHS BANK CLR STROBE INJ ISTEP DOUT channel
 
-* signal path
-xctia VDD VSS JOT VREF VINJH VINJL clrd rstd rstb injd injb istepd istepb ctia_out vbp vbpc vbn vbnc ctia
-xbank VDD VSS ctia_out shra shsa shrb shsb rda rdb read_p read_n cds_bank
-xquantizer VDD VSS read_p read_n VREF clrd strobed VTHP VTHN vbpre DOUT quantizer
+* estimated wire loads from the slot to the channel
+cw_iref iref VSS 20f
+cw_ipre ipre VSS 20f
 
-* estimated wire loads of the timing bus stubs
-cw_rst RST VSS 20f
-cw_shr SHR VSS 20f
-cw_shs SHS VSS 20f
-cw_bank BANK VSS 20f
-cw_clr CLR VSS 20f
-cw_strobe STROBE VSS 20f
-cw_inj INJ VSS 20f
-cw_istep ISTEP VSS 20f
-
-* estimated wire loads between blocks
-cw_ctia_out ctia_out VSS 15f
-cw_read_p read_p VSS 10f
-cw_read_n read_n VSS 10f
-cw_vbpre vbpre VSS 20f
-
-.ends
+.ends enaquil

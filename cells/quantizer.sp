@@ -6,7 +6,15 @@
 xclrp INP CLR VREF VSS sg13_lv_nmos w=1u l=0.13u            ; clears Cq in 3.5 ns at slow_cold, limit 10 ns
 xclrn INN CLR VREF VSS sg13_lv_nmos w=1u l=0.13u            ; clears Cq in 3.5 ns at slow_cold, limit 10 ns
 
-xcore VDD VSS INP INN VTHP VTHN STROBE decp decn VBPRE qcore
+* Threshold pins through a local low-pass. In a column every StrongARM kicks its aux pair's gates
+* through the drain overlap at the same instant, which lifted the shared VTHP and VTHN lines by 140 mV
+* during the far channel's decision; each channel's kick now stays on its own capacitors.
+xthp_filter VTHP thp VSS rppd w=0.5u l=38u ; about 20 kohm, 40 ns with the capacitor
+xthn_filter VTHN thn VSS rppd w=0.5u l=38u
+xthp_hold thp VSS cap_cmim w=26u l=26u ; 1 pF, about the aux pair's own gate
+xthn_hold thn VSS cap_cmim w=26u l=26u
+
+xcore VDD VSS INP INN thp thn STROBE decp decn VBPRE qcore
 
 * decision latch
 * The StrongARM outputs rest low, so both latch inputs are inactive between decisions.

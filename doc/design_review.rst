@@ -257,3 +257,91 @@ extracted netlist.
      - Own row ``threshold_nominal`` on the extracted qcore at every corner
        and at 1.08 and 1.32 V.
      - covered: 156.6 to 184.6 uV over the eight points, and within the row at the six crossings
+
+.. list-table:: Findings of the review of the column plan
+   :header-rows: 1
+   :widths: 3 30 7 25 25 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 19
+     - A channel called with m = 62 is not 62 channels in ngspice 45, so a
+       group built that way would have a gain of 1 and decide 0 at 0 and
+       2 e-.
+     - high
+     - ``enaquil/group.py`` flattens the channel to the kit's devices and
+       multiplies every device's m, every capacitor and every wire load by
+       62, into the run folder at each run; the group's jot, DOUT load and
+       bias slot are scaled to match.
+     - Own row ``group_currents`` (bench ``column_group``, tt); unit tests of
+       the script on a two-level cell, a missing cell and garbled lines.
+     - covered: GROUP_STATUS
+   * - 20
+     - The column rows could not run within 5 CPU minutes and would have
+       added 75 to 115 CPU minutes to CI.
+     - high
+     - Six jots a real channel, two searches in one run of the reduced
+       column, start-up on the bias with the column's loads, the rest in
+       ``make column``; line segments of up to eight empty slots, tolerances
+       scaled to the group, and room made in the convert deck.
+     - CPU of each bench in the README from the clean-clone run.
+     - CPU_STATUS
+   * - 21
+     - A 10 uV crosstalk budget did not fit the single channel's 2.4 uV
+       margin at fast_hot and 1.08 V.
+     - medium
+     - The far channel's threshold within 153 to 187 uV with the rest of the
+       column at 0 and at 2 e-, and its shift at most 3 uV.
+     - Own rows ``column_threshold`` and ``column_threshold_shift`` (bench
+       ``column_threshold``, fast_hot at 1.08 V).
+     - THRESHOLD_STATUS
+   * - 22
+     - 64 pF of Cinj switched together on VINJH and VINJL would take the far
+       channel's test-mode gain below 9.7.
+     - medium
+     - VINJH and VINJL on 4 um of Metal2 (68 ns with 1 kohm); the column
+       drives them through 250 ohm, because with 1 kohm the line's recovery
+       compounded with the amplifying loop and the gain was 9.64 at
+       slow_hot.
+     - Own row ``column_gain`` (bench ``column_gain``, every corner).
+     - GAIN_STATUS
+   * - 23
+     - A shift from two searches bracketed to 5.3 uV is uncertain by 5.3 uV.
+     - medium
+     - Both searches bracketed to 0.5 uV in one run on the same deck.
+     - The ``column_threshold`` bench prints each bank's bracket of each
+       search.
+     - SHIFT_STATUS
+
+.. list-table:: Findings of the review of the landed specification
+   :header-rows: 1
+   :widths: 3 30 7 25 25 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 27
+     - A jot source of 30 kohm and 0.5 pF moved the CDS result by -3.7 uV
+       per mV of reset-level move at slow_cold, and 26 of 100 conversions
+       were wrong; the whole-channel decks stopped at fast_hot.
+     - high
+     - The cause is the source's time constant with Cs (45 to 50 ns)
+       compounded with the amplifying loop's (45 to 67 ns) after RST opens;
+       even an ideal amplifier leaves 0.12 to 0.32 uV/mV, and the attempts
+       at a faster loop cost the noise or power rows
+       (``doc/attempts/jot_source.md``). The datasheet states the sources
+       at which the row holds. Whole-channel runs that stop repeat at the
+       reference settings.
+     - Own row ``jot_source`` on a short deck, every corner.
+     - JOT_STATUS
+
+Findings 24 to 26 of the same review (the phases block outside the
+threshold rows, the model at twice the pin setting, and the gain, settle
+and residue decks' operating point) have no run in this project yet.

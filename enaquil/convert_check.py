@@ -116,6 +116,19 @@ def cds_summary(results, jots=None):
     return zero_uv, electron_uv
 
 
+def report(directory, vdd):
+    """Printed lines of the check on a run folder, which gets each jot's CDS result in cds.txt."""
+    correct, misses = check(Path(directory) / "dout.txt", vdd)
+    results = cds_results(Path(directory) / "holds.txt")
+    zero_uv, electron_uv = cds_summary(results)
+
+    lines = [f"{i} {electrons} {r:.3f}" for i, ((electrons, _), r) in enumerate(zip(jot_sequence(), results))]
+    (Path(directory) / "cds.txt").write_text("# jot electrons cds_uv\n" + "\n".join(lines) + "\n")
+    printed = [f"correct = {correct}", f"zero_uv = {zero_uv:.2f}", f"electron_uv = {electron_uv:.2f}"]
+    printed += [f"miss: jot {index}, {electrons} e-, DOUT {level:.3f} V" for index, electrons, level in misses]
+    return printed
+
+
 def main():
     directory = os.environ.get("SIGNOFF_DIR")
     supply = os.environ.get("SIGNOFF_VDD")
@@ -124,21 +137,11 @@ def main():
         return 1
 
     try:
-        vdd = float(supply)
-        correct, misses = check(Path(directory) / "dout.txt", vdd)
-        results = cds_results(Path(directory) / "holds.txt")
-        zero_uv, electron_uv = cds_summary(results)
+        lines = report(directory, float(supply))
     except (ValueError, WaveformError) as error:
         print(f"convert_check: {error}", file=sys.stderr)
         return 1
-
-    lines = [f"{i} {electrons} {r:.3f}" for i, ((electrons, _), r) in enumerate(zip(jot_sequence(), results))]
-    (Path(directory) / "cds.txt").write_text("# jot electrons cds_uv\n" + "\n".join(lines) + "\n")
-    print(f"correct = {correct}")
-    print(f"zero_uv = {zero_uv:.2f}")
-    print(f"electron_uv = {electron_uv:.2f}")
-    for index, electrons, level in misses:
-        print(f"miss: jot {index}, {electrons} e-, DOUT {level:.3f} V")
+    print("\n".join(lines))
     return 0
 
 

@@ -2,8 +2,8 @@
 
 A bank's decision is read before its next jot falls, so each bank's search is adaptive. It probes 0 and
 340 uV (and -340 or +680 uV when both agree), starts from the zero of the pre-latch differential between
-them, and widens and bisects until its own decisions bracket 5.3 uV or less. A bracket that can't be made
-is a failure, never a threshold.
+them, and widens and bisects until its own decisions bracket 5.3 uV or less, or a finer resolution where
+one is asked for. A bracket that can't be made is a failure, never a threshold.
 """
 
 import math
@@ -109,9 +109,12 @@ def _cauchy_median(low, high, centre):
 class BankSearch:
     """Search of one bank, fed one decision at a time."""
 
-    def __init__(self, bank, latch):
+    def __init__(self, bank, latch, resolution_uv=RESOLUTION_UV, max_probes=MAX_PROBES):
         self.bank = bank
         self.latch = latch
+        self.resolution_uv = resolution_uv
+        self.confirm_uv = CONFIRM_UV * resolution_uv / RESOLUTION_UV
+        self.max_probes = max_probes
         self.probes = []
         self.low = None
         self.high = None
@@ -160,7 +163,7 @@ class BankSearch:
 
     @property
     def finished(self):
-        return self.low is not None and self.high is not None and self.high - self.low <= RESOLUTION_UV
+        return self.low is not None and self.high is not None and self.high - self.low <= self.resolution_uv
 
     def threshold(self):
         prelatch = {step: decision.prelatch_v for step, decision in self.probes}
@@ -188,8 +191,10 @@ class BankSearch:
 
         pending is the other bank's undecided probe as a pre-latch level, or None.
         """
-        if len(self.probes) >= MAX_PROBES and not self.finished:
-            raise SearchError(f"bank {self.bank}: no {RESOLUTION_UV:.1f} uV bracket after {MAX_PROBES} probes")
+        if len(self.probes) >= self.max_probes and not self.finished:
+            raise SearchError(
+                f"bank {self.bank}: no {self.resolution_uv:.1f} uV bracket after {self.max_probes} probes"
+            )
         if len(self.probes) < 2:
             return (WINDOW_LOW_UV, WINDOW_HIGH_UV)[len(self.probes)]
         if len(self.probes) == 2 and not self.in_window:
@@ -209,16 +214,16 @@ class BankSearch:
         if self.centre is None:
             self.centre = (low + high) / 2 if self.line is None else min(max(self.step_of(0.0), low), high)
 
-        # the estimate first, then a bracket of CONFIRM_UV from it towards the crossing
+        # the estimate first, then a confirming step from it towards the crossing
         adaptive = len(self.probes) - (2 if self.in_window else 3)
         if adaptive == 0 and low < self.centre < high:
             return self._inside(self.centre)
-        if self.low == self.centre and high > self.centre + CONFIRM_UV:
-            return self._inside(self.centre + CONFIRM_UV)
-        if self.high == self.centre and low < self.centre - CONFIRM_UV:
-            return self._inside(self.centre - CONFIRM_UV)
+        if self.low == self.centre and high > self.centre + self.confirm_uv:
+            return self._inside(self.centre + self.confirm_uv)
+        if self.high == self.centre and low < self.centre - self.confirm_uv:
+            return self._inside(self.centre - self.confirm_uv)
 
-        if high - low <= RESOLUTION_UV:
+        if high - low <= self.resolution_uv:
             return self._closing(low, high)
 
         # widen and bisect, beside the other bank's probe where it splits the same span
@@ -231,16 +236,16 @@ class BankSearch:
         return self._inside(_cauchy_median(low, high, self.centre))
 
     def _closing(self, low, high):
-        """Probe towards two own decisions CONFIRM_UV apart that hold (low, high)."""
-        if self.low >= high - CONFIRM_UV:
-            return self._inside(self.low + CONFIRM_UV)
-        if self.high <= low + CONFIRM_UV:
-            return self._inside(self.high - CONFIRM_UV)
-        return self._inside(high - CONFIRM_UV)
+        """Probe towards two own decisions a confirming step apart that hold (low, high)."""
+        if self.low >= high - self.confirm_uv:
+            return self._inside(self.low + self.confirm_uv)
+        if self.high <= low + self.confirm_uv:
+            return self._inside(self.high - self.confirm_uv)
+        return self._inside(high - self.confirm_uv)
 
     def _inside(self, step):
         """Keep a probe a quarter of the resolution inside the bracket, so that every decision narrows it."""
-        margin = RESOLUTION_UV / 4
+        margin = self.resolution_uv / 4
         return min(max(step, self.low + margin), self.high - margin)
 
 
@@ -262,7 +267,7 @@ def bank_of(period):
     return "a" if period % 2 == 0 else "b"
 
 
-def find_threshold(channel, max_periods=MAX_PERIODS):
+def find_threshold(channel, max_periods=MAX_PERIODS, resolution_uv=RESOLUTION_UV, max_probes=MAX_PROBES):
     """Run both banks' searches on a channel, period by period.
 
     channel.run_to(period) simulates up to the DOUT read in that period, channel.set_step(step_uv) sets
@@ -270,7 +275,7 @@ def find_threshold(channel, max_periods=MAX_PERIODS):
     V) of the jot of period, once run_to has reached two periods after it.
     """
     latch = Latch()
-    searches = {"a": BankSearch("a", latch), "b": BankSearch("b", latch)}
+    searches = {bank: BankSearch(bank, latch, resolution_uv, max_probes) for bank in ("a", "b")}
     probes = {}
 
     for period in range(max_periods):

@@ -344,17 +344,26 @@ class NgspiceSession:
 
 
 class ChannelSession:
-    """The channel for find_threshold: one transient, paused at each period's DOUT read."""
+    """The channel for find_threshold: one transient, paused at each period's DOUT read.
 
-    def __init__(self, directory, header, netlist, vdd, setting, periods=MAX_PERIODS + 1):
+    Another bench hands over its own deck, its name and the DOUT and pre-latch vectors of the channel
+    that it searches.
+    """
+
+    def __init__(self, directory, header, netlist, vdd, setting, periods=MAX_PERIODS + 1, deck=None, name=None,
+                 dout="v(dout)", prelatch=None):
         self.directory = Path(directory)
         self.vdd = vdd
-        self.name = f"threshold_{setting}"
+        self.name = name or f"threshold_{setting}"
         self.settings = SIM_SETTINGS[setting]
         self.periods = periods
+        self.dout = dout
+        self.prelatch = prelatch or prelatch_vectors()
         self.deck = self.directory / f"{self.name}.sp"
-        title = f"Enaquil threshold search, {setting} settings"
-        self.deck.write_text(deck_text(title, periods, header, netlist, self.settings))
+        if deck is None:
+            title = f"Enaquil threshold search, {setting} settings"
+            deck = deck_text(title, periods, header, netlist, self.settings)
+        self.deck.write_text(deck)
         self.ngspice = None
         self.started = False
         self.period = None
@@ -401,9 +410,9 @@ class ChannelSession:
 
     def decision(self, period):
         if self.waveforms is None:
-            positive, negative = prelatch_vectors()
+            positive, negative = self.prelatch
             self.ngspice.command(
-                f"let prelatch = {positive} - {negative}", "wrdata dout.txt v(dout)", "wrdata prelatch.txt prelatch"
+                f"let prelatch = {positive} - {negative}", f"wrdata dout.txt {self.dout}", "wrdata prelatch.txt prelatch"
             )
             try:
                 self.waveforms = (
@@ -474,24 +483,32 @@ def run_search(directory, header, netlist, vdd, setting):
         channel.close()
 
 
+def repeat_at_reference(label, log, run, setting, stopped=SimulationError):
+    """run(setting), repeated as run("reference") where the given settings stop early.
+
+    A failed step at a looser setting is no measurement, so the figures then come from the reference run
+    alone. The note names the log rather than quoting ngspice, because signoff voids a run whose output
+    carries an ngspice error. Returns the run's result and the settings that made it.
+    """
+    try:
+        return run(setting), setting
+    except stopped:
+        if setting == "reference":
+            raise
+        print(f"{label}: the {setting} settings stopped early, see {log}; repeated at the reference", file=sys.stderr)
+        return run("reference"), "reference"
+
+
 def measure(directory, header, netlist, vdd, setting="fast"):
     """One sample's search at the given settings, repeated at the reference where they stop early.
 
     Returns the result (a Threshold or the SearchError of a search that found no crossing), the
     simulated periods and the settings that made it.
     """
-    try:
-        result, periods = run_search(directory, header, netlist, vdd, setting)
-    except SimulationError:
-        if setting == "reference":
-            raise
-        # A failed step at reltol 1e-3 is no measurement, so the search starts again at the reference.
-        # The note names the log rather than quoting ngspice, because signoff voids a run whose output
-        # carries an ngspice error, and the figures printed here come from the reference run alone.
-        log = Path(directory) / f"threshold_{setting}.log"
-        print(f"threshold: the {setting} settings stopped early, see {log}; repeated at the reference", file=sys.stderr)
-        setting = "reference"
-        result, periods = run_search(directory, header, netlist, vdd, setting)
+    log = Path(directory) / f"threshold_{setting}.log"
+    (result, periods), setting = repeat_at_reference(
+        "threshold", log, lambda chosen: run_search(directory, header, netlist, vdd, chosen), setting
+    )
     return result, periods, setting
 
 

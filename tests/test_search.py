@@ -194,3 +194,22 @@ def test_random_channels_bracket_their_thresholds():
         assert near(result.bank_a.threshold_uv, threshold_a)
         assert near(result.bank_b.threshold_uv, threshold_b)
         assert result.periods < MAX_PERIODS
+
+
+@pytest.mark.parametrize("latch_offset_uv", [0.0, 25.0, -40.0])
+@pytest.mark.parametrize("threshold_a, threshold_b", [(170.3, 170.3), (157.77, 161.21)])
+def test_fine_bracket(threshold_a, threshold_b, latch_offset_uv):
+    channel = Channel(threshold_a, threshold_b, latch_offset_uv=latch_offset_uv)
+    result = find_threshold(channel, max_periods=2 * 24 + 2, resolution_uv=0.5, max_probes=24)
+    for bank, true in (("a", threshold_a), ("b", threshold_b)):
+        probes = dict(getattr(result, f"bank_{bank}").probes)
+        zeros = [step for step, bit in probes.items() if bit == 0]
+        ones = [step for step, bit in probes.items() if bit == 1]
+        assert max(zeros) <= true < min(ones)
+        assert min(ones) - max(zeros) <= 0.5
+    assert abs(result.threshold_uv - (threshold_a + threshold_b) / 2) <= 0.25
+
+
+def test_fine_bracket_fails_within_too_few_probes():
+    with pytest.raises(SearchError, match="0.5 uV bracket after 6 probes"):
+        find_threshold(Channel(170.3, latch_offset_uv=25.0), max_periods=40, resolution_uv=0.5, max_probes=6)

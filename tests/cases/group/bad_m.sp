@@ -1,0 +1,4 @@
+* An m that is not a number
+.subckt outer vdd gate vss
+xn vdd gate vss vss sg13_lv_nmos w=1u l=0.13u m=three
+.ends outer

@@ -271,3 +271,53 @@ startup) keep their settings, and together took 343 s of CPU in the CI run of co
   between the root and its 16 cluster buffers. Fix: 40 um, worst fanout 6.
 - **Global routing took 259 CPU s.** The platform's tracks are off the cells' grid (over 400 pin-access
   patterns against 63). Fix: tracks of 0.48 by 0.42 um and a layer adjustment of 0.3, 38 s.
+
+## Column
+
+- **The bias split at first ran IREF 3 to 4 % high.** A self-biased low-voltage cascode under the
+  IBIAS reference left the reference device only 13 mV of Vds at fast_hot, because in weak inversion
+  Vgs is 0.17 to 0.25 V. Fix: a narrow, long reference device (1 um x 12 um, Vgs 0.3 to 0.45 V) under a
+  wide cascode that shares its gate; every rebuilt level is now within 0.72 mV of the old bias block at
+  the four corners and both supply ends.
+- **The OTA tail ran 1.0 to 1.7 % high** on the channel's 2.5 uA reference with a 5 um cascode: the
+  narrow cascode's higher threshold put VBN 0.6 mV high, and the tail moves 2.2 % per mV. Fix: a 7 um
+  cascode (within 0.42 %).
+- **The start-up bench never measured settling.** ngspice reads `>` in a `let` line as a redirection
+  to a file, so `settle_us` was 0 whatever the circuit did, and the run folders held a file named
+  `0.02`. Fix: `gt`. With the fix the single channel's bias settles within 0.09 to 0.99 us after a 1 us
+  ramp.
+- **A cell with m on its call changed every other instance of it.** In ngspice 45, once any X line
+  calls a cell with m, the cell is rewritten for every instance, even one without m, so the group
+  script's first two-level test was off by 7.3e-6. Fix: the test's reference cell lives in its own
+  file; no project cell or bench calls a project cell with m.
+- **The group drew 2.8 % less VREF current than 62 channels** in the first group check, and its supply
+  current was 0.05 % low. Both runs shared one unscaled column bias, so the group's 62 slots kicked the
+  same gate lines 62 times harder. Fix: the check scales the bias block with the member too (supply
+  within 0.003 %, VREF and VTHP within 0.5 %).
+- **The column's conversions took 500 s at tt** with one line segment per slot (960 extra nodes). Fix:
+  segments of up to eight empty slots between the members, and the supply rails from member to member
+  (280 s); ngspice's absolute tolerances scaled to the group's 62 channels halved it again, with the
+  far channel's test-mode gain unchanged within 0.01 %.
+- **Column runs stopped at power-up.** First at the pin node between a 0.5 ohm supply resistor and the
+  rail, a node of femtoseconds (fix: the source drives the pin itself), then at slow_cold as the
+  constant-gm core started at about 0.7 V with 64 slots on it, in ramps of 100 ns to 3 us, with the
+  trapezoidal rule or gear, at any tolerance. Fix: the column runs use gear and a 10 ns ramp, and the
+  start-up bench covers slow ramps.
+- **The far channel's threshold read 145 uV against 184.7 uV for one channel** (fast_hot, 1.08 V), with
+  a shift of 5.1 uV between the rest of the column at 0 and at 2 e-. At each STROBE the 63 other
+  StrongARMs kicked their aux pairs' gates through preamp 2's outputs, which lifted the shared VTHP and
+  VTHN lines by 140 mV during the far channel's decision. Fix: each quantizer takes its threshold pins
+  through 20 kohm onto 1 pF (shift 0.27 uV; one channel's threshold unchanged at 184.7 uV).
+- **The threshold then read 137 uV.** The far channel's zero-electron result was +38.6 uV against
+  -6.6 uV with ideal rails and -4.9 uV with the jot referred to the far channel's own ground: the far
+  end's ground moved against the jot's between SHR and SHS through the 30 um rails. The effect follows
+  the rails' resistance (+16.3 uV at half of it). Fix: 60 um rails (159.9 and 160.1 uV, shift 0.23 uV).
+  Hold capacitors on the column bias's gate lines were tried against the kickback and dropped, because
+  they slowed the constant-gm core's start-up past 5 us at slow_cold.
+- **The far channel's test-mode gain was 9.64 at slow_hot** with the single channel's 1 kohm drive on
+  VINJH and VINJL. All 64 plates switch back to VINJH at 80 ns, which pulls the line by 3 mV; with 64 pF
+  the line recovers in about 70 ns, and what is left when RST opens at 160 ns reaches the output through
+  the amplifying loop, whose time constant is about as long, so the tail is far longer than the line's
+  own. Fix: a column drives VINJH and VINJL through 250 ohm (10.0 to 10.07). Measured in the third
+  period after power-up the gain read up to 10.04 even with 1 kohm, while the bias was still settling,
+  so the bench measures the fifth.

@@ -14,7 +14,8 @@ CROSSINGS := fast_hot_low,slow_cold_high,slow_fastrc_cold,slow_fastrc_hot,fast_s
 
 test: unit signoff
 
-unit:
+# the group script's test flattens the extracted core
+unit: extract
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs to its verdict, and any failure fails the target

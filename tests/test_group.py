@@ -276,8 +276,8 @@ def subcircuits(path):
 
 
 def test_quantizer_group():
-    if not EXTRACTED_CORE.is_file():
-        pytest.skip(f"{EXTRACTED_CORE.relative_to(ROOT)} is missing, run make extract first")
+    # make unit extracts the core first; without it this test fails rather than skips
+    assert EXTRACTED_CORE.is_file(), f"{EXTRACTED_CORE.relative_to(ROOT)} is missing, run make extract first"
     cell_files = sorted((ROOT / "cells").glob("*.sp"))
     sources = [EXTRACTED_CORE, *cell_files, STDCELLS]
     text = flatten(sources, "quantizer", 62, "quantizer_group")

@@ -251,6 +251,34 @@ The threshold runs in the table are schematic figures; on the extracted core a n
 startup) keep their settings, and together took 343 s of CPU in the CI run of commit 340f3a1 against
 303 s in the first cut's run. The CI figures of every bench are in the README.
 
+The convert, power and powerup benches are now command benches (`enaquil/whole_channel.py`) that
+write their deck from the bench file, so that a run that stops can be repeated at the reference
+settings without ngspice's error reaching signoff. Convert and powerup run at reltol 1e-3 with the
+damped trapezoidal rule, and from 775 to 900 ns of each period at reltol 1e-4 with gear; power-up and
+the first period stay at 1e-4. The column benches use the same window with gear throughout. Qualified on
+a copy of commit bf63235:
+
+| Bench, corner | Reference CPU (s) | Window CPU (s) | Largest change |
+| --- | --- | --- | --- |
+| convert, tt | 616 | 423 | 0.226 uV per jot (mean 0.100), 100 of 100 |
+| convert, slow_cold | 555 | 352 | 0.088 uV per jot (mean 0.073), 100 of 100 |
+| powerup, tt / slow_cold | 92 / 87 | 51 / 52 | same decisions |
+| power, tt / slow_cold | 88 / 98 | 74 / 71 | power within 0.01 %, VREF current 0.19 and 0.25 nA off, not kept |
+
+- **Tolerance changes at the pauses had no effect at first.** A `tran` command runs on a copy of the
+  options taken when it starts, so an `option` at a pause never reached it (9121 time points against
+  9009 at the reference). Fix: the deck carries a `.tran` card and starts with `run`, as the threshold
+  bench does.
+- **Loosening during power-up stopped** at 126 ns with a step too small at node clr. Fix: the window
+  settings start at 900 ns of the first period.
+- **With a 30 kohm, 0.5 pF jot source the convert deck stopped 3.5 ns after STROBE at slow_cold** with
+  the trapezoidal rule inside the window, at reltol 1e-4. Fix: gear inside the window; all four corners
+  ran to 106 us with that source.
+- **The power bench's VREF current moved by 0.2 nA with the window**, which the VREF charge at CLR
+  carries. The cause was not found, so power stays at the reference settings.
+- **`let want = electrons[index] > 0` in the power and powerup decks** wrote a file named `0` and only
+  worked by accident, for the reason in the start-up bench's note under Column. Fix: `gt`.
+
 ## Test sequencer
 
 - **Every output unknown after reset.** The reset synchroniser's flops were cleared by their own output,

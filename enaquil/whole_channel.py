@@ -26,19 +26,23 @@ from enaquil.threshold import (
 ROOT = Path(__file__).resolve().parents[1]
 PIN_FILE = "benches/pins.inc"
 
-# The reference settings are the bench file's own. The fast ones run at reltol 1e-3 but return to 1e-4
-# from 775 to 900 ns of every period, around the StrongARM's decision and the DOUT register, as the
-# threshold bench does. The power-up and the first period run at 1e-4 too. Inside the window they also
-# switch to gear, because with a jot source of 30 kohm and 0.5 pF the damped trapezoidal rule stopped
-# with a step too small just after STROBE rose (at slow_cold with 1e-4 in the window, and at fast_hot
-# with the reference settings).
+# The reference settings are the bench file's own, reltol 1e-4 with the damped trapezoidal rule, except
+# that from 775 to 900 ns of every period, around the StrongARM's decision and the DOUT register, they
+# switch to gear: with a jot source of 30 kohm and 0.5 pF, and on the channel with the column bias, the
+# trapezoidal rule stopped with a step too small just after STROBE rose (slow_cold and fast_hot). The
+# fast ones also run at reltol 1e-3 outside that window, as the threshold bench does. The power-up and
+# the first period run at the bench file's own settings in both.
 SIM_SETTINGS = {
     "fast": {
         "window_ns": (775, 900),
         "inside": ("reltol=1e-4", "method=gear"),
         "outside": ("reltol=1e-3", "method=trap"),
     },
-    "reference": {"window_ns": None, "inside": (), "outside": ()},
+    "reference": {
+        "window_ns": (775, 900),
+        "inside": ("method=gear",),
+        "outside": ("method=trap",),
+    },
 }
 
 

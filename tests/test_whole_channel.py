@@ -79,7 +79,9 @@ def test_pauses_frame_each_decision():
     assert [round(time * 1e9) for time, _ in pauses] == [900, 1775, 1900, 2775, 2900]
     outside, inside = ("reltol=1e-3", "method=trap"), ("reltol=1e-4", "method=gear")
     assert [options for _, options in pauses] == [outside, inside, outside, inside, outside]
-    assert window_pauses(106e-6, SIM_SETTINGS["reference"]) == []
+    reference = window_pauses(3e-6, SIM_SETTINGS["reference"])
+    assert [round(time * 1e9) for time, _ in reference] == [900, 1775, 1900, 2775, 2900]
+    assert [options for _, options in reference] == [("method=trap",), ("method=gear",)] * 2 + [("method=trap",)]
 
 
 @pytest.mark.parametrize("text, value", [("106u", 106e-6), ("10n", 1e-8), ("1.5meg", 1.5e6), ("16us", 16e-6), ("2e-6", 2e-6)])
@@ -169,7 +171,8 @@ def test_stopped_fast_run_repeats_at_the_reference(run_folder, fake, capsys):
     assert setting == "reference"
     assert [run.setting for run in fake.runs] == ["fast", "reference"]
     assert fake.runs[1].commands.count("run") == 1
-    assert not [line for line in fake.runs[1].commands if line.startswith(("stop", "resume", "option reltol", "option method=gear"))]
+    assert not [line for line in fake.runs[1].commands if line.startswith("option reltol")]
+    assert "option method=gear" in fake.runs[1].commands
     note = capsys.readouterr().err
     assert "power_fast.log" in note and "repeated at the reference" in note
     assert "timestep" not in note.lower()

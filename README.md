@@ -114,6 +114,7 @@ moves its decision point by 100 to 200 uV at the core input, so those nodes are 
     make demo                          # the channel at typical on ten jots, DOUT against the expected bits
     make dlogh                         # the model bench at the four corners and the D-log-H plot
     make datasheet                     # every plot of the datasheet, from the runs that it names
+    make column                        # the column rows off CI's corners, 20 jots a channel, jot sources
 
 CI runs `.ci/run`, which installs what the checks use, runs `make test` and prints `signoff/pending`.
 The project needs `signoff`, the sign-off command installed on the design machines, together with
@@ -144,10 +145,13 @@ by CI.
 | preamp2 | `cells/preamp2.sp` | PMOS main pair and equal threshold pair on shared rppd loads |
 | strongarm | `cells/strongarm.sp` | StrongARM latch with PMOS inputs |
 | qcore | `cells/qcore.sp`, `layout/qcore.py` | preamp1, preamp2 and strongarm, the drawn block |
-| quantizer | `cells/quantizer.sp` | qcore, input clear switches, SR latch, kit flip-flop |
-| bias | `cells/bias.sp` | IBIAS mirrors and cascode levels for the OTA, constant-gm cell with start-up and cascoded mirrors for the preamps |
+| quantizer | `cells/quantizer.sp` | qcore behind a 20 kohm, 1 pF filter on each threshold pin, input clear switches, SR latch, kit flip-flop |
+| column_bias | `cells/column_bias.sp` | IBIAS reference, constant-gm core with start-up, and the output slot: a cascoded PMOS copy of IBIAS (IREF) and a cascoded NMOS copy of the constant-gm current (IPRE), 2.5 uA each per channel |
+| channel_bias | `cells/channel_bias.sp` | the channel's own bias diodes: VBN, VBP, VBPC and VBNC from IREF, VBPRE from IPRE |
+| bias | `cells/bias.sp` | one column bias with one slot and one channel's bias diodes, the bias of the block benches |
 | phases | `cells/phases.sp` | bank decode and switch drivers from kit standard cells |
-| enaquil | `cells/enaquil.sp` | bias and one channel |
+| channel | `cells/channel.sp` | channel bias, phases, CTIA, CDS bank and quantizer, the cell that a column repeats |
+| enaquil | `cells/enaquil.sp` | one column bias with one slot and one channel |
 | test_sequencer | `rtl/test_sequencer.sv`, `flow/` | production test through the test mode, in sg13g2_stdcell |
 
 The threshold referred to the CTIA input is
@@ -157,8 +161,9 @@ The threshold referred to the CTIA input is
 with alpha = Ch / (Ch + Cq) the charge sharing of the hold capacitor onto the quantizer input, A1 the
 gain of preamp 1 and G = 10. The preamps run on a constant-gm current whose rppd resistor is drawn
 like their loads, so A1 is a resistor ratio, and the bias mirrors are cascoded, so it does not follow
-the supply. The benches use VTHP - VTHN = 6.16 mV at a common mode of 0.30 V, VREF = 0.33 V and
-IBIAS = 5 uA. At that one setting the threshold stays within 170 uV +/- 10 % on the extracted core at
+the supply. The bias reaches each channel as two currents, which the channel turns into its own
+levels, so that a column can share one bias block (see the column section below). The benches use VTHP -
+VTHN = 6.16 mV at a common mode of 0.30 V, VREF = 0.33 V and IBIAS = 5 uA. At that one setting the threshold stays within 170 uV +/- 10 % on the extracted core at
 every corner and at both ends of the supply range.
 
 The OTA's input device on the summing node leaks tens of picoamperes through its thin gate oxide at
@@ -219,7 +224,9 @@ and fast corners, and times the routed block in OpenSTA at each corner alone wit
 ## Benches
 
 Every bench is a plain ngspice deck in `benches/` except the command benches: `model` (above),
-`sequencer`, `reset` and `flow` (the sequencer's), and `threshold`, a Python bench
+`sequencer`, `reset` and `flow` (the sequencer's), the whole-channel benches `convert`, `power` and
+`powerup` (`enaquil/whole_channel.py`), the column benches (`enaquil/column_bench.py`, below), and
+`threshold`, a Python bench
 (`enaquil/threshold.py`, `enaquil/search.py`) on the CTIA, both banks and the quantizer. The threshold bench drives one
 ngspice session in pipe mode per run and pauses at every DOUT read, so the search sets each bank's next
 jot from the decisions it has already seen. Each bank first gets probes at 0 and 340 uV, which give
@@ -233,9 +240,18 @@ ground, with which its operating point converges in every mismatch sample.
 
 The convert bench's jot pattern comes from `enaquil/pattern.py`, which writes `benches/convert_jot.inc`;
 `enaquil/convert_check.py` reads DOUT in the middle of each window and writes each jot's CDS result
-(Chs - Chr at the CTIA input) to `cds.txt` in the run folder. The whole-channel decks (convert, power,
-powerup) run the trapezoidal rule, damped with xmu=0.4, with a step ceiling of 10 ns. The settings and what they were
-checked against are in `doc/design_notes.md`.
+(Chs - Chr at the CTIA input) to `cds.txt` in the run folder. The whole-channel benches write their deck
+from the bench file in `benches/` with the header and netlist that signoff hands over, and run it with
+the trapezoidal rule, damped with xmu=0.4, and a step ceiling of 10 ns. Convert and powerup run at
+reltol 1e-3 except from 775 to 900 ns of each period, where they switch to reltol 1e-4 and gear; power
+stays at reltol 1e-4. A run that stops early is repeated at the reference settings, as the threshold
+bench's is, and the figures then come from that run alone (`ENAQUIL_WHOLE_CHANNEL_SIM=fast|reference`
+picks the settings by hand). The settings and what they were checked against are in
+`doc/design_notes.md`.
+
+The `jot_source` bench (`benches/jot_source.sp`) runs the CTIA and both banks on zero-electron jots
+whose reset level moves by up to 150 mV through the source of an in-pixel follower on a column line
+(30 kohm, 0.5 pF), and prints the largest change of the CDS result per mV of move.
 
 The wall time of each bench's runs in the same CI run, summed. Each run is one single-threaded job
 and at most eight ran at a time on eight cores, but they slowed each other down: the sums below come to

@@ -276,6 +276,10 @@ a copy of commit bf63235:
   ran to 106 us with that source.
 - **The power bench's VREF current moved by 0.2 nA with the window**, which the VREF charge at CLR
   carries. The cause was not found, so power stays at the reference settings.
+- **The power bench then stopped at slow_cold** (step too small at node clr at 7.78 us, 5 ns after
+  STROBE) on the channel with the column bias, at the reference settings, so nothing could repeat it.
+  Fix: the reference switches to gear from 775 to 900 ns of each period too, at reltol 1e-4 (127.96 uW,
+  0.59 nA, 10 of 10 at slow_cold, against 124.09 uW and 0.599 nA on the old bias).
 - **`let want = electrons[index] > 0` in the power and powerup decks** wrote a file named `0` and only
   worked by accident, for the reason in the start-up bench's note under Column. Fix: `gt`.
 
@@ -335,11 +339,19 @@ a copy of commit bf63235:
   a shift of 5.1 uV between the rest of the column at 0 and at 2 e-. At each STROBE the 63 other
   StrongARMs kicked their aux pairs' gates through preamp 2's outputs, which lifted the shared VTHP and
   VTHN lines by 140 mV during the far channel's decision. Fix: each quantizer takes its threshold pins
-  through 20 kohm onto 1 pF (shift 0.27 uV; one channel's threshold unchanged at 184.7 uV).
+  through 20 kohm onto a capacitor to ground (shift 0.27 uV with 1 pF).
+- **With 1 pF on the threshold pins the model missed by 15.5 uV at fast_hot** (model_agreement at most
+  15, CI run of commit 5aad05b): one channel's threshold at fast_hot and 1.32 V went from 178.8 to
+  168.4 uV, while the model's parameters, taken from small-signal runs of the core, did not move. The
+  hold changes how the StrongARM's own kick through the aux pair acts during its decision: 4 pF gave
+  162.1 uV, 0.34 pF 177.1 uV, and no capacitor at all 202.6 uV, with 2 to 20 kohm alike. Fix: 0.34 pF
+  (the far channel 162.5 and 162.6 uV, shift 0.06 uV; one channel unchanged at fast_hot and 1.08 V,
+  184.7 uV).
 - **The threshold then read 137 uV.** The far channel's zero-electron result was +38.6 uV against
   -6.6 uV with ideal rails and -4.9 uV with the jot referred to the far channel's own ground: the far
   end's ground moved against the jot's between SHR and SHS through the 30 um rails. The effect follows
-  the rails' resistance (+16.3 uV at half of it). Fix: 60 um rails (159.9 and 160.1 uV, shift 0.23 uV).
+  the rails' resistance (+16.3 uV at half of it). Fix: 60 um rails (159.9 and 160.1 uV, shift 0.23 uV,
+  with 1 pF on the threshold pins).
   Hold capacitors on the column bias's gate lines were tried against the kickback and dropped, because
   they slowed the constant-gm core's start-up past 5 us at slow_cold.
 - **The far channel's test-mode gain was 9.64 at slow_hot** with the single channel's 1 kohm drive on

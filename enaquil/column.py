@@ -214,8 +214,8 @@ def dout_load_elements(member):
     ]
 
 
-def analog_pin_elements():
-    """The tester's analog pins, each behind the pin drive."""
+def analog_pin_elements(ramp_ns=None):
+    """The tester's analog pins, each behind the pin drive, rising with the supply where it powers up."""
     levels = {
         "vref": "{vref_pin}",
         "vinjh": "{vinjh_pin}",
@@ -226,7 +226,8 @@ def analog_pin_elements():
     elements = []
     for node, level in levels.items():
         drive = "{rinject}" if node in ("vinjh", "vinjl") else "{ranalog}"
-        elements += [f"v{node} {node}_src 0 {level}", f"r{node} {node}_src {node} {drive}"]
+        source = level if ramp_ns is None else f"pwl(0 0 {ramp_ns}n {level})"
+        elements += [f"v{node} {node}_src 0 {source}", f"r{node} {node}_src {node} {drive}"]
     return elements
 
 
@@ -312,18 +313,27 @@ def conversion_reads(jots=len(VICTIM_ELECTRONS)):
     return reads
 
 
+def ibias_elements(level, units=1, node="vdd", bias="ibias"):
+    """The tester's IBIAS current source, with an output resistance of 100 Mohm (0.1 % of its current).
+
+    An ideal source left IBIAS a node of gates alone, where the column's runs stopped at slow_cold.
+    """
+    return [f"i{bias} {node} {bias} {level}", f"r{bias} {node} {bias} {1e8 / units:.6g}"]
+
+
 def power_up_elements():
     """The corner's supply set at the column's pins, from power-up.
 
     The source drives the pin node itself, since a series resistor there would leave a node of a few
     femtoseconds between it and the rail, which the transient can't step over. The ramp takes 10 ns: in
     ramps of 100 ns to 3 us the constant-gm core started at about 0.7 V at slow_cold, with 64 slots on
-    it, and that step stopped the transient every time. Slow ramps are the start-up bench's.
+    it, and that step stopped the transient every time. Slow ramps are the start-up bench's. The analog
+    pins rise with the supply, as they do on the chip.
     """
     return [
         "* supply and bias current from power-up at the column's pins",
         f"vsupply vdd 0 pwl(0 0 {POWER_UP_NS}n {{vdd}})",
-        f"iibias vdd ibias pwl(0 0 {POWER_UP_NS}n {{ibias_pin}})",
+        *ibias_elements(f"pwl(0 0 {POWER_UP_NS}n {{ibias_pin}})"),
     ]
 
 
@@ -332,7 +342,7 @@ def channel_column_elements():
     elements = ["* shared lines"]
     for line in SHARED_LINES:
         elements += line_elements(line, [member.slot for member in MEMBERS])
-    elements += ["", "* analog pins"] + analog_pin_elements()
+    elements += ["", "* analog pins"] + analog_pin_elements(POWER_UP_NS)
     elements += ["", "* members"] + [instance_line(member) for member in MEMBERS]
     for member in MEMBERS:
         elements += dout_load_elements(member)
@@ -451,13 +461,13 @@ def alone_deck(title, header, netlist, groups, header_params, member):
     slot = f"xslot vdd 0 srcg srcc sinkg sinkc iref_{member.name} ipre_{member.name} bias_slot units={units}"
     pins = [
         line.replace("{ranalog}", f"{{ranalog/{units}}}").replace("{rinject}", f"{{rinject/{units}}}")
-        for line in analog_pin_elements()
+        for line in analog_pin_elements(POWER_UP_NS)
     ]
     inverter = "sg13g2_inv_1" if units == 1 else group_name("sg13g2_inv_1")
     lines = deck_head(title, header, netlist, groups, header_params, bias=False, units=units) + [
         f"vsupply vdd 0 pwl(0 0 {POWER_UP_NS}n {{vdd}})",
         "vmeter_vdd vdd vdd_member 0",
-        f"iibias vdd ibias pwl(0 0 {POWER_UP_NS}n {{ibias_pin*{units}}})",
+        *ibias_elements(f"pwl(0 0 {POWER_UP_NS}n {{ibias_pin*{units}}})", units),
         f"xcolumn_bias vdd 0 ibias srcg srcc sinkg sinkc {'column_bias' if units == 1 else group_name('column_bias')}",
         slot,
         *scaled_timing(units),
@@ -515,7 +525,7 @@ def startup_deck(title, header, netlist, groups, header_params, ramp_us, load):
         f"vsupply vdd 0 {ramp % '{vdd}'}",
         f"vvref_src vref_src 0 {ramp % '{vref_pin}'}",
         "rvref vref_src vref {ranalog}",
-        f"iibias vdd ibias {ramp % '{ibias_pin}'}",
+        *ibias_elements(ramp % "{ibias_pin}"),
         *column_bias_elements(),
     ]
     with_vref = SUPPLY_LINES + ANALOG_LINES[:1]
@@ -533,7 +543,7 @@ def startup_deck(title, header, netlist, groups, header_params, ramp_us, load):
     lines += [
         "* one channel's bias started on, the reference",
         "vsupply_on vdd_on 0 {vdd}",
-        "iibias_on vdd_on ibias_on {ibias_pin}",
+        *ibias_elements("{ibias_pin}", node="vdd_on", bias="ibias_on"),
         "vvref_on vref_on 0 {vref_pin}",
         "xcolumn_bias_on vdd_on 0 ibias_on srcg_on srcc_on sinkg_on sinkc_on column_bias",
         "xslot_on vdd_on 0 srcg_on srcc_on sinkg_on sinkc_on iref_on ipre_on bias_slot units=1",
@@ -600,7 +610,7 @@ def reduced_column_elements(phase_sources, victim_jot, other_periods):
         elements += line_elements(line, taps)
     elements += [
         "vvdd vdd 0 {vdd}",
-        "iibias vdd ibias {ibias_pin}",
+        *ibias_elements("{ibias_pin}"),
         *analog_pin_elements(),
         "* phases from the bench, as in the threshold bench",
         phase_sources,

@@ -72,9 +72,12 @@ def run_deck(name, directory, bench_deck, setting):
 
 def measure_deck(name, directory, make_deck, setting):
     """The deck's output, repeated at the reference settings where the given ones stop early."""
-    log = Path(directory) / f"{name}_{setting}.log"
     return repeat_at_reference(
-        name, log, lambda chosen: run_deck(name, directory, make_deck(), chosen), setting, StoppedEarly
+        name,
+        lambda chosen: Path(directory) / f"{name}_{chosen}.log",
+        lambda chosen: run_deck(name, directory, make_deck(), chosen),
+        setting,
+        StoppedEarly,
     )
 
 
@@ -304,11 +307,10 @@ def threshold_bench(directory, header, netlist, vdd, setting):
     groups = column.write_groups(directory, netlist, ["reduced_channel", "sg13g2_inv_1"], [reduced])
     lines, thresholds = [], []
     for electrons in OTHER_ELECTRONS:
-        log = Path(directory) / f"column_threshold_{electrons}e_{setting}.log"
         try:
             result, setting = repeat_at_reference(
                 "column threshold",
-                log,
+                lambda chosen: Path(directory) / f"column_threshold_{electrons}e_{chosen}.log",
                 lambda chosen: threshold_search(directory, header, netlist, vdd, chosen, groups, reduced, electrons),
                 setting,
             )

@@ -483,20 +483,22 @@ def run_search(directory, header, netlist, vdd, setting):
         channel.close()
 
 
-def repeat_at_reference(label, log, run, setting, stopped=SimulationError):
-    """run(setting), repeated as run("reference") where the given settings stop early.
+def repeat_at_reference(label, log, run, setting, stopped=SimulationError, fallbacks=("reference",)):
+    """run(setting), repeated with each of the fallback settings in turn where a run stops early.
 
-    A failed step at a looser setting is no measurement, so the figures then come from the reference run
-    alone. The note names the log rather than quoting ngspice, because signoff voids a run whose output
-    carries an ngspice error. Returns the run's result and the settings that made it.
+    A failed step at a looser setting is no measurement, so the figures then come from the run that went
+    through alone. The note names the log rather than quoting ngspice, because signoff voids a run whose
+    output carries an ngspice error. log(setting) is the run's log. Returns the run's result and the
+    settings that made it.
     """
-    try:
-        return run(setting), setting
-    except stopped:
-        if setting == "reference":
-            raise
-        print(f"{label}: the {setting} settings stopped early, see {log}; repeated at the reference", file=sys.stderr)
-        return run("reference"), "reference"
+    chain = [setting] + [fallback for fallback in fallbacks if fallback != setting]
+    for index, chosen in enumerate(chain):
+        try:
+            return run(chosen), chosen
+        except stopped:
+            if index == len(chain) - 1:
+                raise
+            print(f"{label}: the {chosen} settings stopped early, see {log(chosen)}; repeated at the {chain[index + 1]} settings", file=sys.stderr)
 
 
 def measure(directory, header, netlist, vdd, setting="fast"):
@@ -505,9 +507,11 @@ def measure(directory, header, netlist, vdd, setting="fast"):
     Returns the result (a Threshold or the SearchError of a search that found no crossing), the
     simulated periods and the settings that made it.
     """
-    log = Path(directory) / f"threshold_{setting}.log"
     (result, periods), setting = repeat_at_reference(
-        "threshold", log, lambda chosen: run_search(directory, header, netlist, vdd, chosen), setting
+        "threshold",
+        lambda chosen: Path(directory) / f"threshold_{chosen}.log",
+        lambda chosen: run_search(directory, header, netlist, vdd, chosen),
+        setting,
     )
     return result, periods, setting
 

@@ -43,7 +43,10 @@ SIM_SETTINGS = {
         "inside": ("method=gear",),
         "outside": ("method=trap",),
     },
+    # the last resort of a run that stopped at both: gear throughout
+    "gear": {"window_ns": None, "inside": (), "outside": (), "start": ("method=gear",)},
 }
+FALLBACKS = ("reference", "gear")
 
 
 # figures that the deck always prints, and those it prints only where every conversion was right
@@ -170,6 +173,8 @@ def run_transient(ngspice, deck, setup, tran, settings):
         ngspice.command(f"source {deck}")
         if setup:
             ngspice.command(*setup)
+        if settings.get("start"):
+            ngspice.command(*(f"option {option}" for option in settings["start"]))
         for until, options in window_pauses(stop_s, settings):
             if started:
                 ngspice.command("delete all", f"stop when time > {until:.12g}", "resume")
@@ -226,10 +231,14 @@ def is_note(bench, line):
 
 
 def measure(bench, directory, header, netlist, setting):
-    """The bench's output, repeated at the reference settings where the given ones stop early."""
-    log = Path(directory) / f"{bench}_{setting}.log"
+    """The bench's output, repeated at the reference and then with gear where the given settings stop."""
     (output, stop_s), setting = repeat_at_reference(
-        bench, log, lambda chosen: run_bench(bench, directory, header, netlist, chosen), setting, StoppedEarly
+        bench,
+        lambda chosen: Path(directory) / f"{bench}_{chosen}.log",
+        lambda chosen: run_bench(bench, directory, header, netlist, chosen),
+        setting,
+        StoppedEarly,
+        FALLBACKS,
     )
     return output, stop_s, setting
 

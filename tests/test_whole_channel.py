@@ -178,8 +178,19 @@ def test_stopped_fast_run_repeats_at_the_reference(run_folder, fake, capsys):
     assert "timestep" not in note.lower()
 
 
-def test_stop_at_the_reference_fails(run_folder, fake):
+def test_stop_at_the_reference_repeats_with_gear(run_folder, fake, capsys):
     fake.stops = ("fast", "reference")
+    output, _, setting = measure("power", run_folder, run_folder / "header.spice", run_folder / "cells.spice", "fast")
+    assert setting == "gear"
+    assert [run.setting for run in fake.runs] == ["fast", "reference", "gear"]
+    assert "option method=gear" in fake.runs[2].commands
+    assert not [line for line in fake.runs[2].commands if line.startswith(("stop", "resume", "option reltol"))]
+    note = capsys.readouterr().err
+    assert "power_reference.log" in note and "repeated at the gear settings" in note
+
+
+def test_stop_with_gear_too_fails(run_folder, fake):
+    fake.stops = ("fast", "reference", "gear")
     with pytest.raises(StoppedEarly):
         measure("power", run_folder, run_folder / "header.spice", run_folder / "cells.spice", "fast")
 
@@ -229,9 +240,9 @@ def test_every_bench_has_known_settings():
     }
 
 
-def test_bench_that_stops_at_the_reference_exits_non_zero(run_folder, fake, monkeypatch, capsys):
+def test_bench_that_stops_at_every_setting_exits_non_zero(run_folder, fake, monkeypatch, capsys):
     environment(monkeypatch, run_folder)
-    fake.stops = ("fast", "reference")
+    fake.stops = ("fast", "reference", "gear")
     assert whole_channel.main(["power"]) == 1
     assert "=" not in capsys.readouterr().out
 

@@ -173,6 +173,64 @@ connected to the pin only while CLR is high, so its own gate current moves it ju
 to undo the summing node's drift. The switch opens inside RST, so its charge settles in the reset loop
 and is common to both samples.
 
+## Column of channels
+
+A column holds 64 channels on one bias block. The analog pins (IBIAS, VREF, VINJH, VINJL, VTHP, VTHN),
+the supply and the timing bus are shared along the column, and each channel has its own JOT and DOUT.
+The channel that a column repeats is `cells/channel.sp`: phases, CTIA, CDS bank and quantizer, with the
+channel's own bias diodes (`cells/channel_bias.sp`). The column bias (`cells/column_bias.sp`) holds the
+IBIAS reference and the constant-gm core, and hands each channel two currents from a copy-mirror slot
+of its own: IREF (2.5 uA, a copy of IBIAS) into the channel, and IPRE (2.5 uA, the constant-gm current)
+out of it. Each channel rebuilds VBP, VBPC, VBN, VBNC and VBPRE from them on its own rails, so a drop
+along the supply rails does not turn into a current error, and A1 stays a ratio of the column's Rb to
+each channel's loads. `cells/enaquil.sp` is the single channel of the specification: one column bias
+with one slot and one channel, with its ports unchanged, and `cells/bias.sp` is the same bias for the
+block benches.
+
+Each quantizer takes VTHP and VTHN through 20 kohm onto 0.34 pF of its own. Without that, every StrongARM
+of the column kicks the shared threshold lines through its aux pair's drain overlap at the same instant,
+which lifted them by 140 mV during the far channel's decision.
+
+The lines run along the column at a pitch of 70 um a channel, so the far channel sits 4.48 mm from the
+pins. Resistances take the top of the kit's sheet-resistance range (Metal2 103 mohm/sq, TopMetal2
+14.5 mohm/sq, from the SG13G2 Process Specification, section 2.13), and capacitances are estimates
+(Metal2 18 aF/um2 of area and 75 aF/um per edge, TopMetal2 3.2 aF/um2 and 60 aF/um per edge, with the
+neighbouring lines).
+
+| Line | Metal | Width | R along the column | C along the column | Budget |
+| --- | --- | --- | --- | --- | --- |
+| VDD, VSS | TopMetal2 | 60 um | 1.08 ohm | 1.40 pF | far channel's supply within 20 mV; see below |
+| VINJH, VINJL | Metal2 | 4 um | 115 ohm | 1.00 pF | 64 pF of Cinj within 70 ns with a 1 kohm drive |
+| VREF, VTHP, VTHN | Metal2 | 2 um | 231 ohm | 0.84 pF | VREF within 1 mV; threshold rows |
+| timing bus, each phase | Metal2 | 1 um | 461 ohm | 0.75 pF | far edges within 2 ns of the pin's |
+| IREF, IPRE, each channel | Metal2 | 0.3 um | up to 1.54 kohm | up to 0.70 pF | start-up row |
+
+30 um rails would hold the far channel's supply within 20 mV, but its ground then moved against the
+jot's by about 45 uV between SHR and SHS (the jot's reference is the pixel array's ground, taken at the
+column's pins), which read as a 45 uV offset and lowered the far channel's threshold to 137 uV. The
+effect follows the rails' resistance, so they are 60 um wide. The injection pins of a column need a
+stronger drive than one channel's: with 1 kohm the far channel's test-mode gain was 9.64 at slow_hot,
+so a column drives VINJH and VINJL through 250 ohm (the datasheet's column page).
+
+The column benches simulate three members on the column bias and the shared lines: the far channel
+(slot 64, the victim), its neighbour (slot 63) and one group in the middle of the lines (slot 32) that
+stands for the other 62, where its current gives the far end the same drop as 62 channels spread along
+the rails. ngspice can't scale a channel with m on its call, so `enaquil/group.py` flattens the channel,
+from the netlist that signoff hands the bench, to the kit's devices with every device's m, every
+capacitor and every wire load multiplied by 62, into the run folder at each run. The group's jot is
+driven through the jot model's resistance over 62 with 62 times its capacitance, its DOUT carries 62
+loads, and its bias slot is 62 units. The lines are segments of up to eight empty slots between the
+members, and ngspice's absolute tolerances are scaled to the group's 62 channels.
+
+| Bench | What it runs |
+| --- | --- |
+| column | power-up, four flush periods, six jots on each real channel with the group stepping between 0 and 2 e- against them, then test mode on the whole column; conversions, power per channel, STROBE's skew to the far channel and the far channel's test-mode gain |
+| column_threshold | the reduced column (each member's bias diodes, CTIA, CDS bank and quantizer, the phases from the bench): two searches of the far channel's threshold bracketed to 0.5 uV in both banks, the other 63 at 0 and at 2 e- |
+| column_startup | the column bias with its three slots and each member's bias diodes, OTA and preamp tails, under supply ramps of 1 and 100 us, against one channel's bias started on |
+| column_group | the group alone and one channel alone, each on pins and drivers scaled to its units, on the same stimulus |
+
+COLUMN_RESULTS
+
 ## Model
 
 `enaquil/model.py` is the channel reduced to four parameters at the CTIA input: the gain G, the

@@ -30,8 +30,8 @@ input pairs.
 | Pin | Kind | Level | Function |
 | --- | --- | --- | --- |
 | VDD, VSS | supply | 1.08 to 1.32 V | one supply for the analog blocks and the logic |
-| IBIAS | analog in | 5 uA into the channel | CTIA bias reference |
-| JOT | analog in | 0.4 to 1.0 V | jot column output, 340 uV/e- |
+| IBIAS | analog in | 5 uA into the channel, pin at 0.47 to 0.55 V | bias reference |
+| JOT | analog in | 0.4 to 1.0 V, source of at most 10 kohm with up to 0.5 pF of line | jot column output, 340 uV/e- |
 | VREF | analog in | 0.33 V (0.28 to 0.35 V), through at most 1 kohm | CTIA reference and quantizer input common mode |
 | VINJH, VINJL | analog in | 0.20 to 0.35 V | injection references, step = VINJH - VINJL |
 | VTHP, VTHN | analog in | 6.16 mV apart at a common mode of 0.30 V | threshold setting |
@@ -41,6 +41,28 @@ input pairs.
 
 BANK high means that bank A fills and bank B is read. BANK must change only while CLR is high and SHR
 and SHS are low.
+
+The jot's reset level must settle before SHR opens at 460 ns, because what is left of it then reaches
+the CTIA output through Cs and the amplifying loop. The source sees Cs as well as its line, so its
+resistance matters more than the line's capacitance. `make column` ran the jot-source bench (zero-electron
+jots with reset-level moves of up to 150 mV, the move at 50 ns) at the four corners, on the circuits of
+commit 5aad05b, whose CTIA, bias and bank are unchanged since. The CDS result moves by at most 0.1 uV per
+mV of move, the project's limit, with a source of 10 kohm and a line of 0.2 or 0.5 pF:
+
+| Source | Line | Largest CDS change (uV per mV of move) | Worst corner |
+| --- | --- | --- | --- |
+| 10 kohm | 0.2 pF | 0.078 | slow_hot |
+| 10 kohm | 0.5 pF | 0.061 | slow_hot |
+| 15 kohm | 0.2 pF | 0.156 | slow_hot |
+| 15 kohm | 0.5 pF | 0.319 | slow_hot |
+| 20 kohm | 0.2 pF | 0.528 | slow_hot |
+| 20 kohm | 0.5 pF | 1.11 | slow_hot |
+| 30 kohm | 0.2 pF | 2.85 | slow_hot |
+| 30 kohm | 0.5 pF | 5.85 | slow_hot |
+
+An in-pixel follower at about 1 uA on a column line (30 kohm, 0.5 pF) is therefore not supported: even
+an ideal amplifier would leave 0.12 to 0.32 uV per mV with it, since the source charges Cs and its line
+with a time constant of 45 to 50 ns and only 410 ns pass between the move and SHR's opening.
 
 ## Timing
 

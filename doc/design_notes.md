@@ -344,9 +344,12 @@ a copy of commit bf63235:
   15, CI run of commit 5aad05b): one channel's threshold at fast_hot and 1.32 V went from 178.8 to
   168.4 uV, while the model's parameters, taken from small-signal runs of the core, did not move. The
   hold changes how the StrongARM's own kick through the aux pair acts during its decision: 4 pF gave
-  162.1 uV, 0.34 pF 177.1 uV, and no capacitor at all 202.6 uV, with 2 to 20 kohm alike. Fix: 0.34 pF
-  (the far channel 162.5 and 162.6 uV, shift 0.06 uV; one channel unchanged at fast_hot and 1.08 V,
-  184.7 uV).
+  162.1 uV, 0.7 pF 170.3 uV, 0.34 pF 177.1 uV, and no capacitor at all 202.6 uV, with 2 to 20 kohm
+  alike. 0.34 and 0.5 pF brought the model back within 11 uV, but then the convert bench (0.34 pF) and
+  the column's conversions (both) stopped at slow_cold at every setting. Fix: 0.7 pF (model 13.7 uV
+  apart at fast_hot; the far channel 161 to 162 uV with a shift under 0.2 uV for 0.5 and 1 pF), and
+  the tester's IBIAS source in the column benches gets an output resistance of 100 Mohm, since an ideal
+  source left IBIAS a node of gates alone on which the column's runs stopped at slow_cold.
 - **The threshold then read 137 uV.** The far channel's zero-electron result was +38.6 uV against
   -6.6 uV with ideal rails and -4.9 uV with the jot referred to the far channel's own ground: the far
   end's ground moved against the jot's between SHR and SHS through the 30 um rails. The effect follows

@@ -5,7 +5,9 @@ The plan was reviewed before any design work by reviewers who had only the
 requirements and the plan. Each finding below was folded into the plan, and
 each has a test or run in this project. A second review of the plan, by
 reading alone, gave the two cases of the second table, and a review of the
-first cut and of the plan's additions gave findings 15 to 18 in the last one.
+first cut and of the plan's additions gave findings 15 to 18 in the third.
+A review of the column plan gave findings 19 to 23, and a review of the
+landed specification finding 27 in the last two tables.
 Status words: *covered* means the named run exists and is part of ``make
 test`` or is a make target whose result the README records; *pending* means
 it stands in ``signoff/pending`` with its reason and, where the run exists,

@@ -226,7 +226,7 @@ def analog_pin_elements(ramp_ns=None):
     elements = []
     for node, level in levels.items():
         drive = "{rinject}" if node in ("vinjh", "vinjl") else "{ranalog}"
-        source = level if ramp_ns is None else f"pwl(0 0 {ramp_ns}n {level})"
+        source = level if ramp_ns is None else power_up_ramp(level, ramp_ns)
         elements += [f"v{node} {node}_src 0 {source}", f"r{node} {node}_src {node} {drive}"]
     return elements
 
@@ -280,6 +280,23 @@ def column_bias_elements():
 
 FLUSH_PERIODS = 4
 POWER_UP_NS = 10
+POWER_UP_STEP_NS = 0.5
+
+
+def power_up_ramp(level, ramp_ns=POWER_UP_NS):
+    """A straight ramp from 0 to level, drawn with a corner every 0.5 ns.
+
+    Each corner is a breakpoint, so that the transient can't take a step of a nanosecond across the
+    ramp. With the corners at the ends alone, the column's runs stopped with a step too small during
+    the ramp (at 5 to 8 ns, reported at node ibias) at one corner and supply or another, as the phase
+    logic's gates and the constant-gm core woke up inside one long step; with a corner every 0.5 ns,
+    24 cases at the four corners and 1.08 to 1.32 V ran through the power-up.
+    """
+    if level.startswith("{") and level.endswith("}"):
+        level = level[1:-1]
+    steps = round(ramp_ns / POWER_UP_STEP_NS)
+    corners = " ".join(f"{k * ramp_ns / steps:g}n {{({level})*{k / steps:g}}}" for k in range(1, steps + 1))
+    return f"pwl(0 0 {corners})"
 VICTIM_ELECTRONS = (0, 0, 1, 1, 2, 2)
 NEIGHBOUR_ELECTRONS = (1, 2, 0, 2, 0, 1)
 GROUP_ELECTRONS = (2, 0, 2, 0, 2, 0)
@@ -332,8 +349,8 @@ def power_up_elements():
     """
     return [
         "* supply and bias current from power-up at the column's pins",
-        f"vsupply vdd 0 pwl(0 0 {POWER_UP_NS}n {{vdd}})",
-        *ibias_elements(f"pwl(0 0 {POWER_UP_NS}n {{ibias_pin}})"),
+        f"vsupply vdd 0 {power_up_ramp('vdd')}",
+        *ibias_elements(power_up_ramp("ibias_pin")),
     ]
 
 
@@ -465,9 +482,9 @@ def alone_deck(title, header, netlist, groups, header_params, member):
     ]
     inverter = "sg13g2_inv_1" if units == 1 else group_name("sg13g2_inv_1")
     lines = deck_head(title, header, netlist, groups, header_params, bias=False, units=units) + [
-        f"vsupply vdd 0 pwl(0 0 {POWER_UP_NS}n {{vdd}})",
+        f"vsupply vdd 0 {power_up_ramp('vdd')}",
         "vmeter_vdd vdd vdd_member 0",
-        *ibias_elements(f"pwl(0 0 {POWER_UP_NS}n {{ibias_pin*{units}}})", units),
+        *ibias_elements(power_up_ramp(f"ibias_pin*{units}"), units),
         f"xcolumn_bias vdd 0 ibias srcg srcc sinkg sinkc {'column_bias' if units == 1 else group_name('column_bias')}",
         slot,
         *scaled_timing(units),

@@ -187,7 +187,7 @@ each channel's loads. `cells/enaquil.sp` is the single channel of the specificat
 with one slot and one channel, with its ports unchanged, and `cells/bias.sp` is the same bias for the
 block benches.
 
-Each quantizer takes VTHP and VTHN through 20 kohm onto 0.34 pF of its own. Without that, every StrongARM
+Each quantizer takes VTHP and VTHN through 20 kohm onto 0.7 pF of its own. Without that, every StrongARM
 of the column kicks the shared threshold lines through its aux pair's drain overlap at the same instant,
 which lifted them by 140 mV during the far channel's decision.
 
@@ -341,8 +341,10 @@ is the largest, and its longest run (fast_hot, 890 s with eight runs at once) is
 
 ## Mismatch and crossings
 
-`make mismatch` ran on the circuits of commit 05236a5, which the later commits leave unchanged, with
-the extracted core and fixed seeds:
+`make mismatch` ran on the circuits of commit 05236a5 with the extracted core and fixed seeds. The
+bias split into the column bias and the channel's own bias diodes, and the filter on each quantizer's
+threshold pins, came later, and `make mismatch` was not run again on them; the CI run's 30 samples are
+in the results table above.
 
 | Run | Samples | Result | Against |
 | --- | --- | --- | --- |
@@ -358,8 +360,9 @@ stopped at reltol 1e-3 and was measured by the bench's repeat at the reference s
 and `make datasheet` draws its histogram.
 
 `make crossings`, run on the circuits of commit 05236a5, took each block's shortest bench to the six
-crossings of supply, temperature and process that the locked corners leave out. Every row was met there after the mode switches were widened;
-`doc/crossings.md` has the table.
+crossings of supply, temperature and process that the locked corners leave out. Every row was met there
+after the mode switches were widened; `doc/crossings.md` has the table. It was not run again on the
+column's bias and threshold-pin filter.
 
 ## Documents
 

@@ -335,6 +335,14 @@ a copy of commit bf63235:
   constant-gm core started at about 0.7 V with 64 slots on it, in ramps of 100 ns to 3 us, with the
   trapezoidal rule or gear, at any tolerance. Fix: the column runs use gear and a 10 ns ramp, and the
   start-up bench covers slow ramps.
+- **Column runs still stopped at power-up** with the 10 ns ramp and the 100 Mohm IBIAS source: at
+  slow_hot (CI run of commit 07de5f8) and, in 100 ns runs of the same deck, at slow_cold with 1.2 V or
+  at reltol 1e-3, each time between 5 and 8 ns with a step too small reported at node ibias. The
+  steps had grown to about 1 ns across the ramp, and the phase logic's gates and the constant-gm core
+  woke up inside one of them. A smaller first step, trtol 1, itl4 100, gear of order 2 and a 200 fF
+  capacitor on the start-up kick node each mended some cases and not others. Fix: every power-up ramp
+  of the column benches is drawn with a corner every 0.5 ns, each a breakpoint; 24 runs of the first
+  100 ns (four corners, 1.08 to 1.32 V, reltol 1e-3 and 1e-4) went through.
 - **The far channel's threshold read 145 uV against 184.7 uV for one channel** (fast_hot, 1.08 V), with
   a shift of 5.1 uV between the rest of the column at 0 and at 2 e-. At each STROBE the 63 other
   StrongARMs kicked their aux pairs' gates through preamp 2's outputs, which lifted the shared VTHP and

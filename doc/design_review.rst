@@ -232,7 +232,7 @@ extracted netlist.
        session per threshold sample; own rows on the shortest deck.
      - CPU of each bench in the README; the settings table in
        ``doc/design_notes.md``.
-     - pending: 160.8 CPU minutes and a longest run of 890 s in the last CI run, against 100 minutes and 10 minutes; listed in ``signoff/pending``
+     - pending: 149.2 CPU minutes in the CI run of commit b13961d, against an aim of 100, with no run over 10 minutes (longest 483 s); listed in ``signoff/pending``
    * - 16
      - The noise estimate left out the quantizer's noise and typed alpha and
        Cq in as constants.
@@ -281,7 +281,7 @@ extracted netlist.
        bias slot are scaled to match.
      - Own row ``group_currents`` (bench ``column_group``, tt); unit tests of
        the script on a two-level cell, a missing cell and garbled lines.
-     - covered: GROUP_STATUS
+     - covered: met at 0.99938 to 1.00104 of 62 channels (CI run of commit b13961d); the unit tests run in ``make test``.
    * - 20
      - The column rows could not run within 5 CPU minutes and would have
        added 75 to 115 CPU minutes to CI.
@@ -291,7 +291,7 @@ extracted netlist.
        ``make column``; line segments of up to eight empty slots, tolerances
        scaled to the group, and room made in the convert deck.
      - CPU of each bench in the README from the clean-clone run.
-     - CPU_STATUS
+     - covered: the README's CPU table from the CI run of commit b13961d, 149.2 CPU minutes and no run over 10 minutes; ``ci_time`` stays pending against the aim of 100.
    * - 21
      - A 10 uV crosstalk budget did not fit the single channel's 2.4 uV
        margin at fast_hot and 1.08 V.
@@ -300,7 +300,7 @@ extracted netlist.
        column at 0 and at 2 e-, and its shift at most 3 uV.
      - Own rows ``column_threshold`` and ``column_threshold_shift`` (bench
        ``column_threshold``, fast_hot at 1.08 V).
-     - THRESHOLD_STATUS
+     - covered at its corner: 160.5 uV, shift 0.01 uV (CI run of commit b13961d). At tt ``make column`` gave 149.65 uV, below the range; pending as ``column_threshold_low_corners``.
    * - 22
      - 64 pF of Cinj switched together on VINJH and VINJL would take the far
        channel's test-mode gain below 9.7.
@@ -309,15 +309,15 @@ extracted netlist.
        drives them through 250 ohm, because with 1 kohm the line's recovery
        compounded with the amplifying loop and the gain was 9.64 at
        slow_hot.
-     - Own row ``column_gain`` (bench ``column_gain``, every corner).
-     - GAIN_STATUS
+     - Own row ``column_gain`` (bench ``column``, every corner).
+     - covered: 9.980 to 10.027 (CI run of commit b13961d).
    * - 23
      - A shift from two searches bracketed to 5.3 uV is uncertain by 5.3 uV.
      - medium
      - Both searches bracketed to 0.5 uV in one run on the same deck.
      - The ``column_threshold`` bench prints each bank's bracket of each
        search.
-     - SHIFT_STATUS
+     - covered: brackets of 0.33 to 0.49 uV in the CI run of commit b13961d.
 
 .. list-table:: Findings of the review of the landed specification
    :header-rows: 1
@@ -342,7 +342,7 @@ extracted netlist.
        at which the row holds. Whole-channel runs that stop repeat at the
        reference settings.
      - Own row ``jot_source`` on a short deck, every corner.
-     - JOT_STATUS
+     - pending: 5.85 uV/mV at slow_hot (CI run of commit b13961d), out of reach after three recorded attempts; the datasheet states that 10 kohm with up to 0.5 pF holds.
 
 Findings 24 to 26 of the same review (the phases block outside the
 threshold rows, the model at twice the pin setting, and the gain, settle

@@ -21,52 +21,57 @@ IBIAS --[bias: OTA mirrors, constant-gm cell with cascoded mirrors for pre1 and 
 
 ## Results
 
-All figures below come from the CI run of commit 2e25e30 in a fresh clone (`.ci/run`, 2026-12-21),
-which ended with SIGNOFF PASS for both `signoff/enaquil.toml` (every row met, the stretch row for
-threshold sigma printed as missed, four planted faults caught) and `signoff/qcore.toml`.
+All figures below come from the CI run of commit b13961d in a fresh clone with a copy of the shared
+documents beside it (`.ci/run`, 2026-12-21). `signoff/qcore.toml` ended with SIGNOFF PASS, and
+`signoff/enaquil.toml` with SIGNOFF OPEN: every row of the specification and every column row was met,
+the jot-source row was missed and stands in `signoff/pending` with its figure, the stretch row for
+threshold sigma was printed as missed, and all five planted faults of the channel were caught.
 "Extracted" means that the bench simulates qcore from its extracted netlist with the rest as
 schematic; "schematic" benches contain no qcore, and "model" is the Python model with its parameters
-from block runs at the same corner. Worst is the worst corner of the four locked ones
-(tt, slow_cold, slow_hot, fast_hot) unless the row names fewer.
+from block runs at the same corner. Worst is the worst corner of the four locked ones (tt, slow_cold, slow_hot, fast_hot) unless the row names
+fewer.
 
 | Row | Limit | Worst | Where | Range | Netlist |
 | --- | --- | --- | --- | --- | --- |
 | Correct conversions, 100 jots of 0, 1 and 2 e-, typical | 100 of 100 | 100 | tt | | extracted |
 | Correct conversions, every corner | 100 of 100 | 100 | all | 100 to 100 | extracted |
 | Correct conversions at 1.0 V (stretch) | 100 of 100 | 100 | slow_cold, 1.0 V | | extracted |
-| Threshold sigma at the CTIA input, 30 mismatch samples | at most 80 uV | 51.1 uV | slow_cold | | extracted |
-| Threshold sigma (stretch) | at most 50 uV | 51.1 uV, missed | slow_cold | | extracted |
+| Threshold sigma at the CTIA input, 30 mismatch samples | at most 80 uV | 50.9 uV | slow_cold | | extracted |
+| Threshold sigma (stretch) | at most 50 uV | 50.9 uV, missed | slow_cold | | extracted |
 | Share of samples with threshold in 0 to 340 uV | at least 0.9 | 1 | slow_cold, slow_hot | | extracted |
 | Gain through the test-mode injection | 9.7 to 10.3 | 9.933 | fast_hot | 9.933 to 9.961 | schematic |
-| CTIA settling error 450 ns after the step | at most 0.5 % | 0.118 % | slow_hot | 0.017 to 0.118 % | schematic |
-| Phase margin, worst of reset, amplifying and test loops | at least 55 deg | 64.8 deg | fast_hot | 64.8 to 81.9 deg | schematic |
-| Input-referred noise at 85 C, .noise plus kT/C estimate | at most 85 uV | 76.4 uV | fast_hot | 70.6 to 76.4 uV | extracted |
-| Average power at 1 MS/s | at most 180 uW | 152.7 uW | tt | | extracted |
-| Preamp bias settling after a supply ramp of 1 or 100 us | at most 5 us | 0 us | all | | schematic |
+| CTIA settling error 450 ns after the step | at most 0.5 % | 0.120 % | slow_hot | 0.017 to 0.120 % | schematic |
+| Phase margin, worst of reset, amplifying and test loops | at least 55 deg | 64.7 deg | fast_hot | 64.7 to 82.1 deg | schematic |
+| Input-referred noise at 85 C, .noise plus kT/C estimate | at most 85 uV | 77.4 uV | fast_hot | 71.2 to 77.4 uV | extracted |
+| Average power at 1 MS/s | at most 180 uW | 157.0 uW | tt | | extracted |
+| Preamp bias settling after a supply ramp of 1 or 100 us | at most 5 us | 1.00 us | slow_cold, 1 us | 0 to 1.00 us | schematic |
 | Preamp bias after a ramp against the cell started on | 0.98 to 1.02 | 1.00 | all | | schematic |
-| Nominal threshold at one pin setting, 1.08 and 1.32 V (own row) | 153 to 187 uV | 184.6 uV | fast_hot, 1.08 V | 156.6 to 184.6 uV | extracted |
+| Nominal threshold at one pin setting, 1.08 and 1.32 V (own row) | 153 to 187 uV | 184.7 uV | fast_hot, 1.08 V | 156.7 to 184.7 uV | extracted |
 | Threshold search bracketed in both banks (own row) | 1 | 1 | all | | extracted |
-| CDS residue with SHR 200 ns longer (own row) | at most 3 uV | 1.06 uV | fast_hot | 0.01 to 1.06 uV | schematic |
+| CDS residue with SHR 200 ns longer (own row) | at most 3 uV | 1.02 uV | fast_hot | 0.10 to 1.02 uV | schematic |
 | Wrong conversions after power-up and flush (own row) | 0 | 0 | all | | extracted |
 | OTA DC gain with the output at VREF (own row) | at least 56 dB | 68.3 dB | slow_hot | 68.3 to 72.2 dB | schematic |
-| Summing-node mode switch on-resistance (own row) | at most 1 kohm | 722 ohm | slow_hot | 591 to 722 ohm | schematic |
+| Summing-node mode switch on-resistance (own row) | at most 1 kohm | 725 ohm | slow_hot | 592 to 725 ohm | schematic |
 | CTIA droop over 400 ns after a 50 mV step (own row) | at most 0.1 % | 0.0012 % | fast_hot | | schematic |
-| Average VREF current per channel, normal mode (own row) | at most 10 nA | 1.78 nA | fast_hot | 0.14 to 1.78 nA | extracted |
+| Average VREF current per channel, normal mode (own row) | at most 10 nA | 1.77 nA | fast_hot | 0.14 to 1.77 nA | extracted |
 | Conversions with the injection pins at 0.20 and 0.35 V (own row) | 10 of 10 | 10 | fast_hot | | extracted |
-| Model 50 % threshold against the transistors | at most 15 uV | 5.18 uV | fast_hot | 0.34 to 5.18 uV | model and extracted |
+| CDS change per mV of the jot's reset-level move, 30 kohm and 0.5 pF source (own row) | at most 0.1 uV/mV | 5.85 uV/mV, missed (pending) | slow_hot | 1.86 to 5.85 uV/mV | schematic |
+| Model 50 % threshold against the transistors | at most 15 uV | 13.66 uV | fast_hot | 0.30 to 13.66 uV | model and extracted |
 | Sequencer's self-checking bench | 0 failures | 0 | | | RTL in Icarus |
 | Sequencer outputs unknown after reset | 0 | 0 | | | RTL in Icarus |
 | Sequencer routing violations | 0 | 0 | | | OpenROAD, sg13g2_stdcell |
 | Sequencer worst setup slack, slow and fast, 5 % derate | at least 0 ns | 2.891 ns | slow | | OpenROAD, sg13g2_stdcell |
 | Sequencer worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.074 ns | fast | | OpenROAD, sg13g2_stdcell |
 
-The noise figure is an estimate from `.noise` weighted by the CDS transfer, plus kT/C terms and the
-quantizer's noise referred through the gains measured in the same run, since ngspice has no periodic
-noise analysis; the StrongARM's share is an estimate for a clocked circuit. The jot's 10 kohm source is
-noiseless in the noise bench, because its noise belongs to the jot. All five planted faults were
-caught in the same run: `threshold_pins_crossed`, `dout_stuck_high`, `cs_eleven_units` and
-`sequencer_dout_early` on the channel, and `load_segment_bypassed` on qcore, whose decision row it
-fails. The six crossings of the ranges and the 200-sample mismatch run are below.
+The column's own rows, from the same run, are in the column section below. The noise figure is an
+estimate from `.noise` weighted by the CDS transfer, plus kT/C terms and the quantizer's noise referred
+through the gains measured in the same run, since ngspice has no periodic noise analysis; the
+StrongARM's share is an estimate for a clocked circuit. The jot's 10 kohm source is noiseless in the
+noise bench, because its noise belongs to the jot. All six planted faults were caught in the same run:
+`threshold_pins_crossed`, `dout_stuck_high`, `cs_eleven_units`, `sequencer_dout_early` and
+`far_slot_double` on the channel and its column, and `load_segment_bypassed` on qcore, whose decision
+row it fails. The six crossings of the ranges and the 200-sample mismatch run are below; both were run
+on earlier circuits.
 
 ![The channel at tt on ten jots](doc/channel_tt.png)
 
@@ -145,7 +150,7 @@ by CI.
 | preamp2 | `cells/preamp2.sp` | PMOS main pair and equal threshold pair on shared rppd loads |
 | strongarm | `cells/strongarm.sp` | StrongARM latch with PMOS inputs |
 | qcore | `cells/qcore.sp`, `layout/qcore.py` | preamp1, preamp2 and strongarm, the drawn block |
-| quantizer | `cells/quantizer.sp` | qcore behind a 20 kohm, 1 pF filter on each threshold pin, input clear switches, SR latch, kit flip-flop |
+| quantizer | `cells/quantizer.sp` | qcore behind a 20 kohm, 0.7 pF filter on each threshold pin, input clear switches, SR latch, kit flip-flop |
 | column_bias | `cells/column_bias.sp` | IBIAS reference, constant-gm core with start-up, and the output slot: a cascoded PMOS copy of IBIAS (IREF) and a cascoded NMOS copy of the constant-gm current (IPRE), 2.5 uA each per channel |
 | channel_bias | `cells/channel_bias.sp` | the channel's own bias diodes: VBN, VBP, VBPC and VBNC from IREF, VBPRE from IPRE |
 | bias | `cells/bias.sp` | one column bias with one slot and one channel's bias diodes, the bias of the block benches |
@@ -229,7 +234,50 @@ members, and ngspice's absolute tolerances are scaled to the group's 62 channels
 | column_startup | the column bias with its three slots and each member's bias diodes, OTA and preamp tails, under supply ramps of 1 and 100 us, against one channel's bias started on |
 | column_group | the group alone and one channel alone, each on pins and drivers scaled to its units, on the same stimulus |
 
-COLUMN_RESULTS
+The column's rows, from the CI run of commit b13961d (the same run as the results table above), with
+the extracted quantizer core in every member:
+
+| Row | Limit | Worst | Where | Range |
+| --- | --- | --- | --- | --- |
+| Conversions of both real channels, 6 jots each, the group stepping between 0 and 2 e- | 12 of 12 | 12 | all | 12 to 12 |
+| The far channel's threshold, the other 63 at 0 and at 2 e- | 153 to 187 uV | 160.5 uV | fast_hot, 1.08 V | 160.50 to 160.52 uV |
+| Its shift between those two, each search bracketed to 0.5 uV | at most 3 uV | 0.01 uV | fast_hot, 1.08 V | |
+| The far channel's test-mode gain with the whole column injecting | 9.7 to 10.3 | 9.980 | slow_hot | 9.980 to 10.027 |
+| Time for the column bias and every member's rebuilt levels to come within 2 %, supply ramps of 1 and 100 us | at most 5 us | 2.83 us | slow_hot, 1 us | 0 to 2.83 us |
+| Those levels after the ramp against the same cells started on | 0.98 to 1.02 | 0.9971 | tt, 1 us | 0.9971 to 0.9997 |
+| Average power per channel, the bias block's share included | at most 180 uW | 143.5 uW | tt | |
+| The group's supply, VREF and VTHP currents against 62 times one channel's (own row) | 0.99 to 1.01 | 0.99938 (VREF) | tt | 0.99938 to 1.00104 |
+
+The power per channel at the other corners, from the same runs, is 117.2 uW at slow_cold, 129.7 uW at
+slow_hot and 179.1 uW at fast_hot (the row is set at tt). STROBE reaches the far channel 0.51 to
+0.53 ns after the pin's edge. The column's conversions ran at the fast settings at tt, slow_hot and
+fast_hot; at slow_cold the fast run stopped with a step too small at IBIAS at 8.8 us and the figures
+come from the repeat at the reference settings. The threshold searches took 286 s of ngspice CPU at the
+fast settings. The far channel's threshold (160.5 uV) lies 24 uV below the single channel's at the
+same corner and supply (184.7 uV). With 30 um rails it was 137 uV and the far channel's offset followed
+the rails' resistance (the design notes record the steps), so most of the gap is likely the far end's
+ground moving against the jot's between SHR and SHS; the gap was not taken apart at 60 um.
+
+`make column` ran on the circuits of commit b13961d (20 minutes of wall time, 55 CPU minutes, the runs
+in `build/column/`). Its sims run rows off their own corners on purpose, so their verdicts are not
+used; the figures are these:
+
+| Run | Result |
+| --- | --- |
+| column, 20 jots on each real channel, four corners | 40 of 40 conversions at every corner; power per channel 117.2 (slow_cold), 129.7 (slow_hot), 143.5 (tt) and 179.1 uW (fast_hot); test-mode gain 9.980 to 10.027. The fast runs stopped at tt (13.78 us) and slow_cold (8.78 us) with a step too small at IBIAS, and their figures come from the repeat at the reference settings |
+| column_threshold at tt and 1.08 V | 149.65 and 150.00 uV, shift 0.35 uV: below the 153 uV of the single channel's range, which the column row checks at fast_hot and 1.08 V alone |
+| column_threshold at slow_cold and 1.32 V | no figure: the operating point failed at both settings with a step too small at IBIAS |
+| column_group at slow_cold, slow_hot and fast_hot | supply, VREF and VTHP currents 0.99875 to 1.0011 of 62 channels |
+| jot_source over 10 to 30 kohm and 0.2 to 0.5 pF, four corners | the datasheet's table of jot sources; the same figures as the run on the circuits of commit 5aad05b |
+
+The far channel's threshold thus lies about 20 uV below one channel's at tt as at fast_hot, which the
+single channel's margin at the low end (156.7 uV at slow_cold and 1.32 V) does not hold. The cause is
+the CTIA's own reference: the OTA's positive input holds VREF on Cs + Cf against the channel's VSS, and
+the far channel's VSS moves against the jot's ground between SHR and SHS. A trial in a copy with that
+capacitor taken to the pins' ground instead (an ideal quiet line) gave 171.4 and 171.6 uV at tt and
+1.08 V, against 169.3 uV for one channel. This stands in `signoff/pending` with the lever: a quiet
+ground line along the column for that capacitor, with the threshold's centring checked again at
+fast_hot, where the far channel would then sit near one channel's 184.7 uV.
 
 ## Model
 
@@ -302,42 +350,54 @@ The convert bench's jot pattern comes from `enaquil/pattern.py`, which writes `b
 from the bench file in `benches/` with the header and netlist that signoff hands over, and run it with
 the trapezoidal rule, damped with xmu=0.4, and a step ceiling of 10 ns. Convert and powerup run at
 reltol 1e-3 except from 775 to 900 ns of each period, where they switch to reltol 1e-4 and gear; power
-stays at reltol 1e-4. A run that stops early is repeated at the reference settings, as the threshold
-bench's is, and the figures then come from that run alone (`ENAQUIL_WHOLE_CHANNEL_SIM=fast|reference`
-picks the settings by hand). The settings and what they were checked against are in
+runs at the reference settings, reltol 1e-4 with gear from 775 to 900 ns. A run that stops early is
+repeated at the reference settings, as the threshold bench's is, and one that stops there too is
+repeated with gear throughout; the figures then come from the run that went through alone
+(`ENAQUIL_WHOLE_CHANNEL_SIM=fast|reference|gear` picks the settings by hand). The column benches
+(`enaquil/column_bench.py`) run gear throughout, at reltol 1e-3 outside 775 to 900 ns in their fast
+settings and at 1e-4 in their reference ones, to which a stopped run falls back, and draw every
+power-up ramp with a corner every 0.5 ns. The settings and what they were checked against are in
 `doc/design_notes.md`.
 
 The `jot_source` bench (`benches/jot_source.sp`) runs the CTIA and both banks on zero-electron jots
 whose reset level moves by up to 150 mV through the source of an in-pixel follower on a column line
 (30 kohm, 0.5 pF), and prints the largest change of the CDS result per mV of move.
 
-The wall time of each bench's runs in the same CI run, summed. Each run is one single-threaded job
-and at most eight ran at a time on eight cores, but they slowed each other down: the sums below come to
-about 16 % more than the run's user time.
+The wall time of each bench's runs in the CI run of commit b13961d, summed (from each run's command
+and log files in the run folder). Each run is one single-threaded job and at most eight ran at a time on
+eight cores, but they slowed each other down: the sums below come to about 14 % more than the run's
+user time.
 
 | Bench | Runs | Sum of wall times (s) | Longest run (s) |
 | --- | --- | --- | --- |
-| convert | 5 | 4044 | 890 |
-| threshold | 68 | 3243 | 90 |
-| power | 6 | 698 | 135 |
-| flow | 1 | 398 | 398 |
-| model | 4 | 367 | 97 |
-| powerup | 4 | 364 | 98 |
-| settle | 4 | 118 | 34 |
-| residue | 4 | 90 | 25 |
-| startup | 8 | 77 | 16 |
-| gain | 4 | 54 | 19 |
-| noise | 4 | 46 | 13 |
-| stability | 4 | 17 | 6 |
-| sequencer, reset | 2 | 5 | 5 |
-| qcore (its own configuration) | 3 | 111 | 40 |
-| the five faults | | 1525 | |
+| threshold | 68 | 2357 | 53 |
+| convert | 5 | 2187 | 483 |
+| column | 4 | 1228 | 478 |
+| power | 6 | 596 | 109 |
+| flow | 1 | 301 | 301 |
+| column_threshold | 1 | 290 | 290 |
+| model | 4 | 248 | 68 |
+| powerup | 4 | 233 | 61 |
+| column_startup | 8 | 139 | 29 |
+| settle | 4 | 102 | 28 |
+| column_group | 1 | 97 | 97 |
+| startup | 8 | 72 | 19 |
+| residue | 4 | 69 | 20 |
+| gain | 4 | 51 | 14 |
+| jot_source | 4 | 51 | 13 |
+| noise | 4 | 30 | 9 |
+| stability | 4 | 11 | 3 |
+| sequencer, reset | 2 | 2 | 2 |
+| the five faults of the channel (cs_eleven_units 667, dout_stuck_high 514, threshold_pins_crossed 480, far_slot_double 372, sequencer_dout_early 7) | 22 | 2040 | 244 |
+| qcore (its own configuration, with its fault) | 7 | 137 | 22 |
 
-The whole CI run took 27.5 minutes of wall time and 160.8 minutes of CPU (user time of the run),
-against an aim of 100, which comes to about 80 minutes on two cores. The previous run, before the
-model, the sequencer and its flow, took 125.6 CPU minutes, and the first cut's 281. The convert bench
-is the largest, and its longest run (fast_hot, 890 s with eight runs at once) is over the aim of
-10 minutes a run. This stands in `signoff/pending`.
+The whole CI run took 26.1 minutes of wall time and 149.2 minutes of CPU (user time of the run), within
+the 170 allowed but against an aim of 100, which comes to about 75 minutes on two cores. The run before
+the column (commit 2e25e30) took 160.8 CPU minutes. The column's benches and its fault added about
+2100 s of wall time; the convert deck at the decision-window tolerance (qualified in the design notes)
+took its sum from 4044 to 2187 s, and its longest run from 890 to 483 s. No run took 10 minutes; the
+longest were convert at fast_hot and the column at slow_cold, where the fast run stopped and was
+repeated at the reference settings. This stands in `signoff/pending` against the aim.
 
 ## Mismatch and crossings
 

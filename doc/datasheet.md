@@ -44,10 +44,10 @@ and SHS are low.
 
 The jot's reset level must settle before SHR opens at 460 ns, because what is left of it then reaches
 the CTIA output through Cs and the amplifying loop. The source sees Cs as well as its line, so its
-resistance matters more than the line's capacitance. `make column` ran the jot-source bench (zero-electron
-jots with reset-level moves of up to 150 mV, the move at 50 ns) at the four corners, on the circuits of
-commit 5aad05b, whose CTIA, bias and bank are unchanged since. The CDS result moves by at most 0.1 uV per
-mV of move, the project's limit, with a source of 10 kohm and a line of 0.2 or 0.5 pF:
+resistance matters more than the line's capacitance. `make column` ran the jot-source bench
+(zero-electron jots with reset-level moves of up to 150 mV, the move at 50 ns) at the four corners, on
+the circuits of commit b13961d. The CDS result moves by at most 0.1 uV per mV of move, the project's
+limit, with a source of 10 kohm and a line of 0.2 or 0.5 pF:
 
 | Source | Line | Largest CDS change (uV per mV of move) | Worst corner |
 | --- | --- | --- | --- |
@@ -97,43 +97,44 @@ start far from VREF, and the first four periods must be discarded.
 
 ## Electrical characteristics
 
-Every figure below is from the CI run of commit 2e25e30 (`.ci/run` in a fresh clone, both
-configurations SIGNOFF PASS) unless its row names another run. Min and max are over the four locked
-corners (tt at 1.2 V and 27 C, slow_cold at 1.08 V and -20 C, slow_hot at 1.08 V and 85 C, fast_hot
-at 1.32 V and 85 C), and typical is tt. "Extracted" means that the quantizer core is simulated from
-its extracted layout and the rest from the schematic, and "schematic" that the bench contains no
-quantizer core. The supply is 1.2 V at tt, IBIAS 5 uA, VREF 0.33 V and VTHP - VTHN 6.16 mV.
+Every figure below is from the CI run of commit b13961d (`.ci/run` in a fresh clone; the channel's
+configuration ended SIGNOFF OPEN with only the jot-source row open, the quantizer core's SIGNOFF PASS)
+unless its row names another run. Min and max are over the four locked corners (tt at 1.2 V and 27 C,
+slow_cold at 1.08 V and -20 C, slow_hot at 1.08 V and 85 C, fast_hot at 1.32 V and 85 C), and typical
+is tt. "Extracted" means that the quantizer core is simulated from its extracted layout and the rest
+from the schematic, and "schematic" that the bench contains no quantizer core. The supply is 1.2 V at
+tt, IBIAS 5 uA, VREF 0.33 V and VTHP - VTHN 6.16 mV.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 | --- | --- | --- | --- | --- | --- | --- |
 | Correct conversions | 100 jots of 0, 1 and 2 e-, reset level moving within 0.4 to 1.0 V | 100 | 100 | 100 | of 100 | extracted |
 | Correct conversions at 1.0 V | slow_cold | 100 | | | of 100 | extracted |
-| Threshold at the CTIA input | no mismatch, 1.08 and 1.32 V at each corner (typical at 1.2 V, from the model bench's search) | 156.6 | 167.8 | 184.6 | uV | extracted |
-| Threshold sigma | slow_cold, 30 mismatch samples | | 51.1 | | uV | extracted |
-| Threshold sigma | slow_cold, 200 mismatch samples (make mismatch, circuits of commit 05236a5) | | 49.8 | | uV | extracted |
+| Threshold at the CTIA input | no mismatch, 1.08 and 1.32 V at each corner (typical at 1.2 V, from the model bench's search) | 156.7 | 167.9 | 184.7 | uV | extracted |
+| Threshold sigma | slow_cold, 30 mismatch samples | | 50.9 | | uV | extracted |
+| Threshold sigma | slow_cold, 200 mismatch samples (make mismatch, circuits of commit 05236a5, before the bias split and the threshold-pin filter) | | 49.8 | | uV | extracted |
 | Share of samples with threshold within 0 to 340 uV | slow_cold and slow_hot, 30 samples each | 1 | | | | extracted |
-| Zero-electron offset | timed CDS run, gate leakage included, at the CTIA input | -6.7 | -2.8 | -2.8 | uV | schematic |
-| Read noise | 85 C, input-referred, .noise plus kT/C estimate | 70.6 | 73.2 | 76.4 | uV rms | extracted |
-| Gain | through the test-mode injection, 5 mV step | 9.933 | 9.953 | 9.961 | V/V | schematic |
-| Settling error | 450 ns after a 50 mV step | 0.017 | 0.022 | 0.118 | % | schematic |
-| Phase margin | worst of the reset and amplifying loops | 64.8 | 71.6 | 81.9 | deg | schematic |
+| Zero-electron offset | timed CDS run, gate leakage included, at the CTIA input | -8.6 | -2.9 | -2.9 | uV | schematic |
+| Read noise | 85 C, input-referred, .noise plus kT/C estimate | 71.2 | 74.0 | 77.4 | uV rms | extracted |
+| Gain | through the test-mode injection, 5 mV step | 9.932 | 9.953 | 9.961 | V/V | schematic |
+| Settling error | 450 ns after a 50 mV step | 0.017 | 0.022 | 0.120 | % | schematic |
+| Phase margin | worst of the reset and amplifying loops | 64.7 | 71.7 | 82.1 | deg | schematic |
 | OTA DC gain | output at VREF | 68.3 | 70.8 | 72.2 | dB | schematic |
-| CDS residue | change of the zero-electron result with SHR 200 ns longer | 0.01 | 0.19 | 1.06 | uV | schematic |
+| CDS residue | change of the zero-electron result with SHR 200 ns longer | 0.10 | 0.10 | 1.02 | uV | schematic |
 | CTIA droop | 400 ns after a 50 mV step, fast_hot | | | 0.0012 | % | schematic |
-| Mode switch on-resistance | summing node to a capacitor plate | 591 | 591 | 722 | ohm | schematic |
-| Average power | tt, 1 MS/s | | 152.7 | | uW | extracted |
-| Average VREF current | per channel, normal mode | 0.14 | 0.14 | 1.78 | nA | extracted |
-| Preamp bias start-up | supply ramps of 1 and 100 us, time to within 2 % | 0 | 0 | 0 | us | schematic |
+| Mode switch on-resistance | summing node to a capacitor plate | 592 | 592 | 725 | ohm | schematic |
+| Average power | tt, 1 MS/s, one channel with its own column bias | | 157.0 | | uW | extracted |
+| Average VREF current | per channel, normal mode | 0.14 | 0.14 | 1.77 | nA | extracted |
+| Preamp bias start-up | supply ramps of 1 and 100 us, time to within 2 % | 0 | 0.11 | 1.00 | us | schematic |
 | Wrong conversions after power-up | after the four flush periods | | | 0 | | extracted |
 | Charge sharing alpha | hold capacitor onto the quantizer input | 0.574 | 0.612 | 0.645 | | extracted |
 | Preamp 1 gain A1 | | 5.96 | 6.09 | 6.09 | V/V | extracted |
-| Model against transistors | 50 % threshold, input-referred | 0.34 | 0.34 | 5.18 | uV | model and extracted |
+| Model against transistors | 50 % threshold, input-referred | 0.30 | 0.30 | 13.66 | uV | model and extracted |
 
 The noise is an estimate, because ngspice has no periodic noise analysis. It sums the CTIA's `.noise`
 weighted by the CDS transfer, the kT/C of both hold capacitors and of the quantizer inputs, and the
 preamplifiers' noise referred through the gains measured in the same run, with a hand estimate for the
 StrongARM. At each corner's own temperature (the model bench's runs) the same estimate gives 58 uV at
-slow_cold (-20 C) and 66 uV at tt (27 C).
+slow_cold (-20 C) and 67 uV at tt (27 C).
 
 ## Threshold
 
@@ -156,7 +157,11 @@ parameters of the model bench (both from `make datasheet` on the circuits of com
 core). At 6.16 mV the transistors give 156.6 to 184.6 uV, and at 0 mV between 1.1 and 9.8 uV, which is
 the zero-electron offset with its sign turned. The slope is 25.6 to 28.7 uV per mV of VTHP - VTHN. The
 model follows the transistors within 2.8 uV at slow_cold over the whole sweep, but at fast_hot it reads
-about 3 % high, 5.2 uV at the nominal setting and 10.5 uV at twice that.
+about 3 % high, 5.2 uV at the nominal setting and 10.5 uV at twice that. The sweep was not run again on
+the later circuits (the bias split into the column bias and the channel's own diodes, and the 20 kohm,
+0.7 pF filter on each quantizer's threshold pins). In the CI run of commit b13961d the nominal setting
+gives 156.7 to 184.7 uV, and the model reads 13.7 uV apart at fast_hot, where the filter moved the
+transistors' threshold at 1.32 V from 178.8 to 170.3 uV and the model's parameters did not follow.
 
 Every channel's threshold differs by device mismatch, mostly that of preamp 1's input pair, which
 nothing in the channel trims.
@@ -179,7 +184,7 @@ so that D(H) is the sum over k of Poisson(k; H) P(1 | k). The model takes its ga
 mode), offset (a timed zero-electron CDS run, gate leakage included), threshold (alpha, A1 and the pair
 ratio from an AC run of the extracted quantizer core) and read noise (the noise bench's estimate) from
 block simulations at each corner, and its 50 % threshold agrees with a search on transistors within
-0.34 to 5.18 uV over the four corners (CI run of commit 2e25e30), against the 15 uV that the
+0.30 to 13.66 uV over the four corners (CI run of commit b13961d), against the 15 uV that the
 specification allows. With a threshold at half an electron and no noise, D(H) = 1 - exp(-H).
 
 ![D-log-H curves](dlogh.png)
@@ -228,6 +233,53 @@ channel, whose 50 % point is the threshold and whose slope gives the read noise.
 The sequencer's own description (`doc/sequencer.md`) gives the handshake step by step, its timing
 within a period, the count latency and the results of its benches and of the OpenROAD flow.
 
+## In a column
+
+A column of 64 channels shares one bias block, the analog pins, the supply and the timing bus, and each
+channel keeps its own JOT and DOUT. The bias block at the column's pins takes the one IBIAS current and
+hands each channel two currents of its own, which the channel turns into its bias levels on its own
+rails. The pins of a column need the following drive.
+
+| Pin | Drive for a column of 64 | Why |
+| --- | --- | --- |
+| IBIAS | 5 uA for the whole column, pin at 0.47 to 0.55 V | one reference for every channel |
+| VREF, VTHP, VTHN | through at most 1 kohm, as for one channel | each channel filters its own threshold pins (20 kohm onto 0.7 pF) |
+| VINJH, VINJL | through at most 250 ohm | all 64 injection plates switch together; with 1 kohm the far channel's test-mode gain fell to 9.64 at slow_hot |
+| VDD, VSS | a top-metal pair of at most 1.1 ohm a rail along the column (60 um of TopMetal2 for 4.48 mm) | the far channel's ground moves against the jot's between SHR and SHS with the rails' resistance, which lowers its threshold (below) |
+| timing bus | 200 ohm drivers, 1 um Metal2 along the column | STROBE reaches the far channel within 0.51 to 0.53 ns of the pin |
+
+| Parameter | Conditions | Min | Typ | Max | Unit |
+| --- | --- | --- | --- | --- | --- |
+| Correct conversions, far channel and its neighbour | 6 jots each, the other 62 stepping between 0 and 2 e- against them | 12 | 12 | 12 | of 12 |
+| Far channel's threshold | fast_hot at 1.08 V, the other 63 at 0 and at 2 e- | 160.5 | | 160.5 | uV |
+| Its shift between those two | each search bracketed to 0.5 uV | | | 0.01 | uV |
+| Far channel's test-mode gain | the whole column injecting | 9.980 | 10.018 | 10.027 | V/V |
+| Bias start-up | supply ramps of 1 and 100 us, column bias and every channel's levels within 2 % | 0 | 2.51 | 2.83 | us |
+| Levels after start-up | against the same cells started on | 0.9971 | | 0.9997 | |
+| Average power per channel | 1 MS/s, the bias block's share included | 117.2 | 143.5 | 179.1 | uW |
+| STROBE delay to the far channel | from the pin's edge | 0.51 | 0.52 | 0.53 | ns |
+
+Typical is tt at 1.2 V; the bias start-up's typical is tt's 1 us ramp. Every figure in this table is
+from the CI run of commit b13961d. The power row of the specification is set at tt; the other corners
+are printed by the same runs.
+
+The far channel's threshold lies about 20 uV below one channel's. At fast_hot and 1.08 V, where one
+channel's threshold is highest, that leaves 160.5 uV, but at tt and 1.08 V `make column` (circuits of
+commit b13961d) gave 149.65 uV, below the 153 uV at which one channel's range starts. At slow_cold
+and 1.32 V, where one channel reads 156.7 uV, it is expected lower still, but that run found no
+operating point, so there is no figure. The far
+channel's ground moves against the jot's between the two samples, and the CTIA's reference holds
+against the channel's own ground. A column of this release therefore does not hold the single
+channel's threshold range at every corner.
+
+The column figures come from the column benches, which simulate the far channel (slot 64), its
+neighbour and one group for the other 62 channels, flattened and scaled from the channel's netlist, on
+the column bias and the shared lines. They are schematic figures with the extracted quantizer core.
+The 62 channels of the group are identical and step together, so mismatch between channels is not in
+them, and the lines' capacitances are estimates (the README's column section). `make column` ran the
+conversions with 20 jots a channel at the four corners, the threshold at tt and the group check at the
+other corners (the README records those figures).
+
 ## Waveforms
 
 ![The channel at tt on ten jots](channel_tt.png)
@@ -259,12 +311,15 @@ The figures above come from simulation alone, and some parts of the channel were
 - Mismatch was run at slow_cold (200 samples outside CI, 30 in CI) and at slow_hot (30 samples, for
   the share within 0 to 340 uV). The spread at the other corners was not simulated, and the D-log-H
   curves use the slow_cold spread at every corner.
-- The threshold sigma misses the stretch aim of 50 uV in CI's 30 samples (51.1 uV), although the
-  200-sample run gives 49.8 uV.
-- The gain, settling and residue benches (and the model bench's gain and zero-electron runs, which
-  use the same decks) reach their operating point only through ngspice's transient fallback.
-- A column of channels sharing the bias and VREF was not simulated. The VREF current per channel is
-  bounded by its own row instead.
+- The threshold sigma misses the stretch aim of 50 uV in CI's 30 samples (50.9 uV), although the
+  200-sample run, on earlier circuits, gives 49.8 uV.
+- The gain, settling, start-up and residue benches (and the model bench's gain and zero-electron
+  runs, which use the same decks) reach their operating point only through ngspice's transient
+  fallback.
+- The column was simulated as its far channel, its neighbour and one group of 62 identical channels
+  scaled from one, on estimated line loads. Mismatch between the channels of a column, a column of
+  drawn channels and the column's own layout were not simulated. The far channel's threshold was
+  searched at fast_hot and 1.08 V (CI) and at tt and 1.08 V (`make column`) only.
 - The test sequencer was simulated in Icarus against a behavioural channel and placed and routed
   alone. It was not simulated together with the transistor-level channel.
 - Nothing outside the supply range of 1.08 to 1.32 V (except the conversion at 1.0 V) or the

@@ -343,6 +343,20 @@ a copy of commit bf63235:
   capacitor on the start-up kick node each mended some cases and not others. Fix: every power-up ramp
   of the column benches is drawn with a corner every 0.5 ns, each a breakpoint; 24 runs of the first
   100 ns (four corners, 1.08 to 1.32 V, reltol 1e-3 and 1e-4) went through.
+- **The column's fast runs still stop at IBIAS after power-up**, at slow_cold at 8.78 us in the CI run
+  of commit b13961d and, with 20 jots a channel in `make column`, also at tt at 13.78 us, each time with
+  a step too small at node ibias at reltol 1e-3. The repeat at the reference settings went through
+  every time, at the cost of the stopped run's CPU (the slow_cold run took 478 s in CI against about
+  250 s at the other corners). The cause was not found; not mended.
+- **The far channel's threshold read 149.65 uV at tt and 1.08 V** in `make column` (circuits of commit
+  b13961d), against 169.3 uV for one channel and the 153 uV at the bottom of the range; the column row
+  is checked at fast_hot alone, where 160.5 uV passes. The CTIA's positive input holds VREF on Cs + Cf
+  against the channel's own VSS, so the far channel's ground moving against the jot's between SHR and
+  SHS reaches the input one to one. A trial in a copy with that capacitor on the pins' ground (node 0)
+  gave 171.4 and 171.6 uV, shift 0.21 uV. Not mended yet: the fix is a quiet ground line for that
+  capacitor, and then the far channel sits about 2 uV above one channel, close to 187 uV at fast_hot
+  and 1.08 V, so the threshold's centring must be looked at with it. The column threshold deck also
+  found no operating point at slow_cold and 1.32 V (step too small at IBIAS, both settings).
 - **The far channel's threshold read 145 uV against 184.7 uV for one channel** (fast_hot, 1.08 V), with
   a shift of 5.1 uV between the rest of the column at 0 and at 2 e-. At each STROBE the 63 other
   StrongARMs kicked their aux pairs' gates through preamp 2's outputs, which lifted the shared VTHP and

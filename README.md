@@ -28,8 +28,8 @@ the jot-source row was missed and stands in `signoff/pending` with its figure, t
 threshold sigma was printed as missed, and all five planted faults of the channel were caught.
 "Extracted" means that the bench simulates qcore from its extracted netlist with the rest as
 schematic; "schematic" benches contain no qcore, and "model" is the Python model with its parameters
-from block runs at the same corner. Worst is the worst corner of the four locked ones (tt, slow_cold, slow_hot, fast_hot) unless the row names
-fewer.
+from block runs at the same corner. Worst is the worst corner of the four locked ones (tt, slow_cold,
+slow_hot, fast_hot) unless the row names fewer.
 
 | Row | Limit | Worst | Where | Range | Netlist |
 | --- | --- | --- | --- | --- | --- |
@@ -255,8 +255,8 @@ fast_hot; at slow_cold the fast run stopped with a step too small at IBIAS at 8.
 come from the repeat at the reference settings. The threshold searches took 286 s of ngspice CPU at the
 fast settings. The far channel's threshold (160.5 uV) lies 24 uV below the single channel's at the
 same corner and supply (184.7 uV). With 30 um rails it was 137 uV and the far channel's offset followed
-the rails' resistance (the design notes record the steps), so most of the gap is likely the far end's
-ground moving against the jot's between SHR and SHS; the gap was not taken apart at 60 um.
+the rails' resistance (the design notes record the steps): the far end's ground moves against the
+jot's between SHR and SHS. A trial at tt, below, takes the gap apart.
 
 `make column` ran on the circuits of commit b13961d (20 minutes of wall time, 55 CPU minutes, the runs
 in `build/column/`). Its sims run rows off their own corners on purpose, so their verdicts are not

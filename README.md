@@ -215,7 +215,9 @@ jot's by about 45 uV between SHR and SHS (the jot's reference is the pixel array
 column's pins), which read as a 45 uV offset and lowered the far channel's threshold to 137 uV. The
 effect follows the rails' resistance, so they are 60 um wide. The injection pins of a column need a
 stronger drive than one channel's: with 1 kohm the far channel's test-mode gain was 9.64 at slow_hot,
-so a column drives VINJH and VINJL through 250 ohm (the datasheet's column page).
+so a column drives VINJH and VINJL through 250 ohm (the datasheet's column page). The figures of these
+design steps (140 mV on the threshold lines, 137 uV, 45 uV, 9.64) come from single-corner design runs on
+working copies ahead of commit 8d0a87a, which `doc/design_notes.md` describes and which were not kept.
 
 The column benches simulate three members on the column bias and the shared lines: the far channel
 (slot 64, the victim), its neighbour (slot 63) and one group in the middle of the lines (slot 32) that

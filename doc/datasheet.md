@@ -39,6 +39,10 @@ input pairs.
 | INJ, ISTEP | logic in | 0 / VDD | test mode and its injection step |
 | DOUT | logic out | 0 / VDD | 1 means one or more electrons |
 
+The IBIAS pin's level is from an operating point of the bias block (`cells/bias.sp`) at 5 uA on the
+circuits of commit 87b9de1, at the four corners and at 1.08 and 1.32 V: 0.471 V at fast_hot, 0.500 V at
+tt, 0.532 V at slow_cold and 0.552 V at slow_hot, the same at both supplies within 0.1 mV.
+
 BANK high means that bank A fills and bank B is read. BANK must change only while CLR is high and SHR
 and SHS are low.
 
@@ -242,9 +246,9 @@ rails. The pins of a column need the following drive.
 
 | Pin | Drive for a column of 64 | Why |
 | --- | --- | --- |
-| IBIAS | 5 uA for the whole column, pin at 0.47 to 0.55 V | one reference for every channel |
+| IBIAS | 5 uA for the whole column, pin at 0.47 to 0.55 V (see Pins) | one reference for every channel |
 | VREF, VTHP, VTHN | through at most 1 kohm, as for one channel | each channel filters its own threshold pins (20 kohm onto 0.7 pF) |
-| VINJH, VINJL | through at most 250 ohm | all 64 injection plates switch together; with 1 kohm the far channel's test-mode gain fell to 9.64 at slow_hot |
+| VINJH, VINJL | through at most 250 ohm | all 64 injection plates switch together; with 1 kohm the far channel's test-mode gain fell to 9.64 at slow_hot in a design run ahead of commit 8d0a87a |
 | VDD, VSS | a top-metal pair of at most 1.1 ohm a rail along the column (60 um of TopMetal2 for 4.48 mm) | the far channel's ground moves against the jot's between SHR and SHS with the rails' resistance, which lowers its threshold (below) |
 | timing bus | 200 ohm drivers, 1 um Metal2 along the column | STROBE reaches the far channel within 0.51 to 0.53 ns of the pin |
 
